@@ -45,18 +45,18 @@ xoffset_p0 offset_raise_0 offset_lower_0 offset_p0 vrefp vrefn vcm vdd vss dac_s
 xoffset_n0 offset_lower_0 offset_raise_0 offset_n0 vrefp vrefn vcm vdd vss dac_switch
 
 * gain trim switches
-xgain_p5 gain_trim_5 gain_p5 top_p vcm vdd vss gain_trim_switch
-xgain_n5 gain_trim_5 gain_n5 top_n vcm vdd vss gain_trim_switch
-xgain_p4 gain_trim_4 gain_p4 top_p vcm vdd vss gain_trim_switch
-xgain_n4 gain_trim_4 gain_n4 top_n vcm vdd vss gain_trim_switch
-xgain_p3 gain_trim_3 gain_p3 top_p vcm vdd vss gain_trim_switch
-xgain_n3 gain_trim_3 gain_n3 top_n vcm vdd vss gain_trim_switch
-xgain_p2 gain_trim_2 gain_p2 top_p vcm vdd vss gain_trim_switch
-xgain_n2 gain_trim_2 gain_n2 top_n vcm vdd vss gain_trim_switch
-xgain_p1 gain_trim_1 gain_p1 top_p vcm vdd vss gain_trim_switch
-xgain_n1 gain_trim_1 gain_n1 top_n vcm vdd vss gain_trim_switch
-xgain_p0 gain_trim_0 gain_p0 top_p vcm vdd vss gain_trim_switch
-xgain_n0 gain_trim_0 gain_n0 top_n vcm vdd vss gain_trim_switch
+xgain_p5 gain_trim_5 gain_p5 top_p vcm vdd vss gain_trim_switch units=32
+xgain_n5 gain_trim_5 gain_n5 top_n vcm vdd vss gain_trim_switch units=32
+xgain_p4 gain_trim_4 gain_p4 top_p vcm vdd vss gain_trim_switch units=16
+xgain_n4 gain_trim_4 gain_n4 top_n vcm vdd vss gain_trim_switch units=16
+xgain_p3 gain_trim_3 gain_p3 top_p vcm vdd vss gain_trim_switch units=8
+xgain_n3 gain_trim_3 gain_n3 top_n vcm vdd vss gain_trim_switch units=8
+xgain_p2 gain_trim_2 gain_p2 top_p vcm vdd vss gain_trim_switch units=4
+xgain_n2 gain_trim_2 gain_n2 top_n vcm vdd vss gain_trim_switch units=4
+xgain_p1 gain_trim_1 gain_p1 top_p vcm vdd vss gain_trim_switch units=2
+xgain_n1 gain_trim_1 gain_n1 top_n vcm vdd vss gain_trim_switch units=2
+xgain_p0 gain_trim_0 gain_p0 top_p vcm vdd vss gain_trim_switch units=1
+xgain_n0 gain_trim_0 gain_n0 top_n vcm vdd vss gain_trim_switch units=1
 
 * comparator
 xcomparator top_p top_n strobe decision decision_b vdd vss comparator
