@@ -1,10 +1,12 @@
-Waitwin sampling-instant skew between the channels on a fast input ramp
+Waitwin sampling-instant skew between the channels on steady input ramps
 .include ../cells/channel.spice
-.include ../cells/waitwin.spice
 
 .param vref=0.89
-* ramp of 0.4 V/ns differential, so 1 ps of skew is 0.4 mV of held value
-.param slope=0.4e9
+* gain codes of the two channels, 32 untrimmed
+.param gain_code_a=32 gain_code_b=32
+* 0.08 V/ns differential for 13 ns before each instant, more than five of the slowest tracking
+* time constants, so 1 ps of skew is 0.08 mV of held value
+.param slope=0.08e9
 
 * supply and references
 vsupply supply_source 0 {vdd}
@@ -19,49 +21,89 @@ lvrefn vrefn_wire vrefn 0.5n
 vvcm_source vcm_source 0 0.9
 rvcm vcm_source vcm_wire 1
 lvcm vcm_wire vcm 0.5n
+xdecap vrefp vrefn vcm vdd 0 reference_decap
 
-* clock, 120 MHz through 50 ohm with 80 ps edges
-* rising edges at 2 ns + k 8.333 ns, so a samples at 43.667 ns and b at 93.667 ns
+* clock, 120 MHz through 50 ohm with 80 ps edges, rising at 2 ns + k 8.333 ns
 vclock clock_source 0 pulse(0 {vdd} 2n 80p 80p 4.0867n 8.3333n)
 rclock clock_source clk_in 50
+xclock clk_in clk vdd 0 clock_buffer
+xclock_load clk 0 0 bench bench clock_load sky130_fd_sc_hd__clkbuf_16
 
-* the same ramp ahead of each sampling instant, exactly 50 ns apart
-* -0.6 V to +0.6 V differential over 3 ns, centred on the instant
-vinput_p input_p 0 pwl(0n 0.9000 41.5n 0.9000 42.1667n 0.6000 45.1667n 1.2000 46n 0.9000 91.5n 0.9000 92.1667n 0.6000 95.1667n 1.2000 96n 0.9000)
-vinput_n input_n 0 pwl(0n 0.9000 41.5n 0.9000 42.1667n 1.2000 45.1667n 0.6000 46n 0.9000 91.5n 0.9000 92.1667n 1.2000 95.1667n 0.6000 96n 0.9000)
+* input ramps
+* a samples a rising ramp at 18.667 ns and a falling one at 118.667 ns, b 50 ns after each. Each
+* ramp crosses zero at its nominal instant, so half the difference of the two held values of a
+* channel over the slope is that channel's delay, free of its charge-injection offset.
+vinput_p input_p 0 pwl(0n 0.3800 5.6667n 0.3800 19.6667n 0.9400 30n 0.3800 55.6667n 0.3800 69.6667n 0.9400 80n 1.4200 105.6667n 1.4200 119.6667n 0.8600 130n 1.4200 155.6667n 1.4200 169.6667n 0.8600 172n 0.8600)
+vinput_n input_n 0 pwl(0n 1.4200 5.6667n 1.4200 19.6667n 0.8600 30n 1.4200 55.6667n 1.4200 69.6667n 0.8600 80n 0.3800 105.6667n 0.3800 119.6667n 0.9400 130n 0.3800 155.6667n 0.3800 169.6667n 0.9400 172n 0.9400)
 rinput_p input_p vinp 25
 rinput_n input_n vinn 25
 
-* sequencing from kit buffers, changing at falling clock edges as the logic's flops do
-* a tracks only after 29 ns of hold, so its bootstrap capacitors have recharged since power-up
+* sequencing from kit buffers, changing just after falling clock edges as the logic's flops do
 vbench bench 0 {vdd}
 vlow low 0 0
-vstart_a start_a_source 0 pwl(0 0 31.17n 0 31.25n {vdd} 39.5n {vdd} 39.58n 0)
-varm_a arm_a_source 0 pwl(0 {vdd} 2.5n {vdd} 2.58n 0 39.5n 0 39.58n {vdd} 47.83n {vdd} 47.91n 0)
-vstart_b start_b_source 0 pwl(0 0 81.17n 0 81.25n {vdd} 89.5n {vdd} 89.58n 0)
-varm_b arm_b_source 0 pwl(0 {vdd} 2.5n {vdd} 2.58n 0 89.5n 0 89.58n {vdd} 97.83n {vdd} 97.91n 0)
+vstart_a start_a_source 0 pwl(0 0 6.2467n 0 6.3267n {vdd} 14.5800n {vdd} 14.6600n 0 106.2466n 0 106.3266n {vdd} 114.5800n {vdd} 114.6600n 0)
+varm_a arm_a_source 0 pwl(0 0 14.5800n 0 14.6600n {vdd} 22.9133n {vdd} 22.9933n 0 114.5800n 0 114.6600n {vdd} 122.9133n {vdd} 122.9933n 0)
+vstart_b start_b_source 0 pwl(0 0 56.2467n 0 56.3267n {vdd} 64.5800n {vdd} 64.6600n 0 156.2466n 0 156.3266n {vdd} 164.5799n {vdd} 164.6599n 0)
+varm_b arm_b_source 0 pwl(0 0 64.5800n 0 64.6600n {vdd} 72.9133n {vdd} 72.9933n 0 164.5799n 0 164.6599n {vdd} 177.0799n {vdd} 177.1599n 0)
 xstart_a start_a_source 0 0 bench bench track_start_a sky130_fd_sc_hd__buf_2
 xarm_a arm_a_source 0 0 bench bench arm_a sky130_fd_sc_hd__buf_2
 xstart_b start_b_source 0 0 bench bench track_start_b sky130_fd_sc_hd__buf_2
 xarm_b arm_b_source 0 0 bench bench arm_b sky130_fd_sc_hd__buf_2
-* dac and trim controls idle, gain codes 32, each level from one kit buffer
+* dac controls idle, comparators not strobed
 xidle_low low 0 0 bench bench idle_low sky130_fd_sc_hd__buf_4
-xidle_high bench 0 0 bench bench idle_high sky130_fd_sc_hd__buf_1
+vgain_a_5 gain_a_5_source 0 {vdd*(floor(gain_code_a/32)-2*floor(gain_code_a/64))}
+xgain_a_5 gain_a_5_source 0 0 bench bench gain_trim_a_5 sky130_fd_sc_hd__buf_1
+vgain_a_4 gain_a_4_source 0 {vdd*(floor(gain_code_a/16)-2*floor(gain_code_a/32))}
+xgain_a_4 gain_a_4_source 0 0 bench bench gain_trim_a_4 sky130_fd_sc_hd__buf_1
+vgain_a_3 gain_a_3_source 0 {vdd*(floor(gain_code_a/8)-2*floor(gain_code_a/16))}
+xgain_a_3 gain_a_3_source 0 0 bench bench gain_trim_a_3 sky130_fd_sc_hd__buf_1
+vgain_a_2 gain_a_2_source 0 {vdd*(floor(gain_code_a/4)-2*floor(gain_code_a/8))}
+xgain_a_2 gain_a_2_source 0 0 bench bench gain_trim_a_2 sky130_fd_sc_hd__buf_1
+vgain_a_1 gain_a_1_source 0 {vdd*(floor(gain_code_a/2)-2*floor(gain_code_a/4))}
+xgain_a_1 gain_a_1_source 0 0 bench bench gain_trim_a_1 sky130_fd_sc_hd__buf_1
+vgain_a_0 gain_a_0_source 0 {vdd*(floor(gain_code_a/1)-2*floor(gain_code_a/2))}
+xgain_a_0 gain_a_0_source 0 0 bench bench gain_trim_a_0 sky130_fd_sc_hd__buf_1
+vgain_b_5 gain_b_5_source 0 {vdd*(floor(gain_code_b/32)-2*floor(gain_code_b/64))}
+xgain_b_5 gain_b_5_source 0 0 bench bench gain_trim_b_5 sky130_fd_sc_hd__buf_1
+vgain_b_4 gain_b_4_source 0 {vdd*(floor(gain_code_b/16)-2*floor(gain_code_b/32))}
+xgain_b_4 gain_b_4_source 0 0 bench bench gain_trim_b_4 sky130_fd_sc_hd__buf_1
+vgain_b_3 gain_b_3_source 0 {vdd*(floor(gain_code_b/8)-2*floor(gain_code_b/16))}
+xgain_b_3 gain_b_3_source 0 0 bench bench gain_trim_b_3 sky130_fd_sc_hd__buf_1
+vgain_b_2 gain_b_2_source 0 {vdd*(floor(gain_code_b/4)-2*floor(gain_code_b/8))}
+xgain_b_2 gain_b_2_source 0 0 bench bench gain_trim_b_2 sky130_fd_sc_hd__buf_1
+vgain_b_1 gain_b_1_source 0 {vdd*(floor(gain_code_b/2)-2*floor(gain_code_b/4))}
+xgain_b_1 gain_b_1_source 0 0 bench bench gain_trim_b_1 sky130_fd_sc_hd__buf_1
+vgain_b_0 gain_b_0_source 0 {vdd*(floor(gain_code_b/1)-2*floor(gain_code_b/2))}
+xgain_b_0 gain_b_0_source 0 0 bench bench gain_trim_b_0 sky130_fd_sc_hd__buf_1
 
-* analog blocks
-xdut vdd 0 vrefp vrefn vcm vinp vinn clk_in clk decision_a decision_b idle_high idle_low idle_low idle_low idle_low idle_low idle_high idle_low idle_low idle_low idle_low idle_low idle_low idle_low idle_low idle_low idle_low idle_low idle_low idle_low idle_low idle_low idle_low idle_low idle_low idle_low idle_low idle_low idle_low idle_low idle_low idle_low idle_low idle_low idle_low idle_low idle_low idle_low idle_low idle_low idle_low idle_low idle_low arm_a track_start_a idle_low idle_low idle_low idle_low idle_low idle_low idle_low idle_low idle_low idle_low idle_low idle_low idle_low idle_low idle_low idle_low idle_low idle_low idle_low idle_low idle_low idle_low idle_low idle_low idle_low idle_low idle_low idle_low idle_low idle_low idle_low arm_b track_start_b waitwin_analog
+* sample drivers, both latches holding at the start so the bootstrap capacitors start charged
+xsample_a clk arm_a track_start_a track_a hold_a vdd 0 sample_driver
+xsample_b clk arm_b track_start_b track_b hold_b vdd 0 sample_driver
+.ic v(xsample_a.q_n)={vdd} v(xsample_a.q)=0 v(xsample_b.q_n)={vdd} v(xsample_b.q)=0
 
-* the logic's clock pin and the comparators' flops as loads
-xclock_load clk 0 0 bench bench clock_load sky130_fd_sc_hd__clkbuf_16
-xdecision_a decision_a 0 0 bench bench decision_a_load sky130_fd_sc_hd__buf_1
-xdecision_b decision_b 0 0 bench bench decision_b_load sky130_fd_sc_hd__buf_1
+* channels
+* the offset-trim bottom plates sit at vcm while tracking. Their switches (16-unit legs on 2.65 to
+* 85 fF) would add 430 devices for about 1.5 ps of delay that both channels share.
+xsampling_dac_a vinp vinn vrefp vrefn vcm track_a hold_a idle_low idle_low idle_low idle_low idle_low idle_low idle_low idle_low idle_low idle_low idle_low idle_low idle_low idle_low idle_low idle_low idle_low idle_low
++ vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm gain_trim_a_5 gain_trim_a_4 gain_trim_a_3 gain_trim_a_2 gain_trim_a_1 gain_trim_a_0 top_p_a top_n_a vdd 0 sampling_dac
+xcomparator_a top_p_a top_n_a idle_low decision_a decision_b_a vdd 0 comparator
+xdecision_load_a decision_a 0 0 bench bench decision_load_a sky130_fd_sc_hd__buf_1
+cload_decision_b_a decision_b_a 0 2f
+xsampling_dac_b vinp vinn vrefp vrefn vcm track_b hold_b idle_low idle_low idle_low idle_low idle_low idle_low idle_low idle_low idle_low idle_low idle_low idle_low idle_low idle_low idle_low idle_low idle_low idle_low
++ vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm gain_trim_b_5 gain_trim_b_4 gain_trim_b_3 gain_trim_b_2 gain_trim_b_1 gain_trim_b_0 top_p_b top_n_b vdd 0 sampling_dac
+xcomparator_b top_p_b top_n_b idle_low decision_b decision_b_b vdd 0 comparator
+xdecision_load_b decision_b 0 0 bench bench decision_load_b sky130_fd_sc_hd__buf_1
+cload_decision_b_b decision_b_b 0 2f
 
-.save v(xdut.xchannel_a.top_p) v(xdut.xchannel_a.top_n) v(xdut.xchannel_b.top_p) v(xdut.xchannel_b.top_n) v(input_p) v(input_n)
-.tran 200p 106n
+.save v(top_p_a) v(top_n_a) v(top_p_b) v(top_n_b)
+.tran 200p 172n
 
-* held values once the switches are open and the input has gone
-.meas tran held_a find par('v(xdut.xchannel_a.top_p)-v(xdut.xchannel_a.top_n)') at=55n
-.meas tran held_b find par('v(xdut.xchannel_b.top_p)-v(xdut.xchannel_b.top_n)') at=105n
-* the ramps start exactly 50 ns apart, so the instants differ by the held values over the slope
-.meas tran skew_ps param='1e12*(held_b-held_a)/slope'
+* held values once each switch is open
+.meas tran rise_a find par('v(top_p_a)-v(top_n_a)') at=24n
+.meas tran rise_b find par('v(top_p_b)-v(top_n_b)') at=74n
+.meas tran fall_a find par('v(top_p_a)-v(top_n_a)') at=124n
+.meas tran fall_b find par('v(top_p_b)-v(top_n_b)') at=171.5n
+.meas tran delay_a_ps param='1e12*(rise_a-fall_a)/(2*slope)'
+.meas tran delay_b_ps param='1e12*(rise_b-fall_b)/(2*slope)'
+.meas tran skew_ps param='delay_b_ps-delay_a_ps'
 .end
