@@ -1,0 +1,277 @@
+#!/usr/bin/env python3
+import sys
+from pathlib import Path
+
+import gdstk
+
+ROOT = Path(__file__).resolve().parents[1]
+OUTPUT = ROOT / "build" / "layout" / "cdac_array.gds"
+
+# sky130 layers
+TAP = (65, 44)
+PSDM = (94, 20)
+LICON = (66, 44)
+LI = (67, 20)
+MCON = (67, 44)
+MET1 = (68, 20)
+VIA1 = (68, 44)
+MET2 = (69, 20)
+MET2_LABEL = (69, 5)
+VIA2 = (69, 44)
+MET3 = (70, 20)
+VIA3 = (70, 44)
+MET4 = (71, 20)
+MET4_LABEL = (71, 5)
+CAPM = (89, 44)
+
+# cell pitch
+# met3 must stay 1.34 um from any capm but its own, so 2 um units sit 1.5 um apart across
+# and 1.9 um apart up, where each plate's 0.5 um tab to its via2 is
+PITCH_X = 3.5
+PITCH_Y = 3.9
+COLUMNS = 16
+HALF_GAP = 0.25
+
+# unit sides in um
+SIDE = {"binary": 2.0, "offset": 1.0, "gain": 1.5}
+
+# bottom-plate tracks on met1 below their row's centre, partly under the row below
+TRACK_OFFSETS = [-1.65, -2.11, -2.57, -3.03, -3.49]
+TRACK_WIDTH = 0.32
+
+# bus order from the array outwards
+NETS = ["b8", "b7", "b6", "b5", "b4", "b3", "b2", "b1", "b0", "dummy",
+        "o5", "o4", "o3", "o2", "o1", "o0", "g5", "g4", "g3", "g2", "g1", "g0"]
+BUS_START = -4.25
+BUS_SPACE = 0.3
+
+# wider buses for the three largest bits, whose series resistance the c extraction omits
+BUS_WIDTHS = {"b8": 2.0, "b7": 1.0, "b6": 0.6}
+BUS_CENTRES = {}
+edge = BUS_START
+for name in NETS:
+    width = BUS_WIDTHS.get(name, 0.5)
+    BUS_CENTRES[name] = edge - width / 2
+    edge -= width + BUS_SPACE
+PORT_DROP = 2.5
+
+
+def port_name(net, side):
+    if net == "dummy":
+        return f"dummy_{side}"
+    kind = {"b": "bottom", "o": "offset", "g": "gain"}[net[0]]
+    return f"{kind}_{side}{net[1:]}"
+
+
+# unit assignment
+# centre row of the binary array and the upper row of each split trim bit;
+# its point mirror swaps the single unit of bit 0 for a dummy
+def mixed_row(prefix):
+    return ([prefix + "4"] * 4 + [prefix + "3"] * 2 + [prefix + "2", prefix + "1", prefix + "0"]
+            + [prefix + "2"] + [prefix + "3"] * 2 + [prefix + "4"] * 4)
+
+
+def mirrored(row, dummy):
+    return [dummy if net.endswith("0") else net for net in reversed(row)]
+
+
+def floorplan():
+    rows = {}
+    outward = [8, 7, 8, 6, 8, 7, 8, 5, 8, 7, 8, 6, 8, 7, 8]
+    for step, bit in enumerate(outward):
+        rows[14 - step] = ("binary", [f"b{bit}"] * COLUMNS)
+        rows[17 + step] = ("binary", [f"b{bit}"] * COLUMNS)
+    rows[15] = ("binary", mixed_row("b"))
+    rows[16] = ("binary", mirrored(mixed_row("b"), "dummy"))
+
+    # trim rows above the array, each mirrored below about the centre
+    above = {32: ("gain", mixed_row("g")), 33: ("gain", ["g5"] * COLUMNS),
+             34: ("offset", mixed_row("o")), 35: ("offset", ["o5"] * COLUMNS)}
+    for row, (kind, nets) in above.items():
+        rows[row] = (kind, nets)
+        rows[31 - row] = (kind, mirrored(nets, "short"))
+    return rows
+
+
+def check_floorplan(rows):
+    expected = {f"b{k}": 2 ** k for k in range(9)}
+    expected.update({f"o{k}": 2 ** k for k in range(6)})
+    expected.update({f"g{k}": 2 ** k for k in range(6)})
+    expected.update({"dummy": 1, "short": 2})
+    counts = {}
+    sums = {}
+    for row, (kind, nets) in rows.items():
+        for column, net in enumerate(nets):
+            counts[net] = counts.get(net, 0) + 1
+            x, y = sums.get(net, (0.0, 0.0))
+            sums[net] = (x + column - (COLUMNS - 1) / 2, y + row - 15.5)
+    if counts != expected:
+        sys.exit(f"unit counts {counts} differ from {expected}")
+
+    # every weighted bit but the single units centred exactly
+    for net, (x, y) in sums.items():
+        if net.endswith("0") or net in ("dummy", "short"):
+            continue
+        if abs(x) > 1e-9 or abs(y) > 1e-9:
+            sys.exit(f"{net} is not common-centroid ({x / counts[net]}, {y / counts[net]})")
+
+
+class Half:
+    def __init__(self, cell, side, mirror):
+        self.cell = cell
+        self.side = side
+        self.mirror = mirror
+        self.origin = (COLUMNS + 1) * PITCH_X + HALF_GAP
+
+    def x(self, local):
+        return local - self.origin if not self.mirror else self.origin - local
+
+    def rect(self, layer, x0, y0, x1, y1):
+        a, b = sorted((self.x(x0), self.x(x1)))
+        self.cell.add(gdstk.rectangle((a, y0), (b, y1), layer=layer[0], datatype=layer[1]))
+
+    def via(self, layer, xc, yc):
+        size = 0.075 if layer == VIA1 else 0.1
+        self.rect(layer, xc - size, yc - size, xc + size, yc + size)
+
+    def label(self, layer, text, x, y):
+        self.cell.add(gdstk.Label(text, (self.x(x), y), layer=layer[0], texttype=layer[1]))
+
+    def unit(self, column, row, side_um):
+        # capm with its met3 plate and a 2 x 2 via3 field, the same for every size
+        xc = (column + 0.5) * PITCH_X
+        yc = (row + 0.5) * PITCH_Y
+        half = side_um / 2
+        self.rect(CAPM, xc - half, yc - half, xc + half, yc + half)
+        self.rect(MET3, xc - half - 0.14, yc - half - 0.14, xc + half + 0.14, yc + half + 0.14)
+        for dx in (-0.2, 0.2):
+            for dy in (-0.2, 0.2):
+                self.via(VIA3, xc + dx, yc + dy)
+        return xc, yc, half
+
+    def short(self, xc, yc, half):
+        # tab from the plate down to a via3 clear of the capm, under the met4 above
+        bottom = yc - half
+        self.rect(MET3, xc - 0.2, bottom - 0.4, xc + 0.2, bottom)
+        self.via(VIA3, xc, bottom - 0.24)
+        return bottom - 0.24
+
+    def drop(self, xc, yc, half, track):
+        # tab, via2, met2 stub and via1 onto the net's track
+        bottom = yc - half
+        self.rect(MET3, xc - 0.2, bottom - 0.5, xc + 0.2, bottom)
+        self.via(VIA2, xc, bottom - 0.3)
+        self.rect(MET2, xc - 0.2, track - 0.16, xc + 0.2, bottom)
+        self.via(VIA1, xc, track)
+
+    def draw(self, rows):
+        first_row = min(rows)
+        last_row = max(rows)
+        bus_top = {}
+
+        # ring of shorted dummies on the substrate net
+        ring = [(column, row) for row in (first_row - 1, last_row + 1) for column in range(-1, COLUMNS + 1)]
+        ring += [(column, row) for column in (-1, COLUMNS) for row in range(first_row, last_row + 1)]
+        for column, row in ring:
+            self.short(*self.unit(column, row, SIDE["binary"]))
+        for row in (first_row - 1, last_row + 1):
+            y = (row + 0.5) * PITCH_Y
+            self.rect(MET4, -PITCH_X + 0.75, y - 1.42, (COLUMNS + 1) * PITCH_X - 0.75, y + 1.0)
+        for column in (-1, COLUMNS):
+            x = column * PITCH_X
+            self.rect(MET4, x + 0.75, (first_row - 0.5) * PITCH_Y - 1.42,
+                      x + 2.75, (last_row + 1.5) * PITCH_Y + 1.0)
+
+        # units and their drops to the row's tracks
+        for row, (kind, nets) in sorted(rows.items()):
+            yc = (row + 0.5) * PITCH_Y
+            present = [net for net in NETS if net in nets]
+            if len(present) > len(TRACK_OFFSETS):
+                sys.exit(f"row {row} needs {len(present)} tracks")
+            tracks = {net: yc + TRACK_OFFSETS[index] for index, net in enumerate(present)}
+            reach = {}
+            for column, net in enumerate(nets):
+                xc, yc, half = self.unit(column, row, SIDE[kind])
+                if net == "short":
+                    y = self.short(xc, yc, half)
+                    self.rect(MET4, xc - 0.3, y - 0.165, xc + 0.3, yc)
+                    continue
+                self.drop(xc, yc, half, tracks[net])
+                reach[net] = max(reach.get(net, 0.0), xc)
+
+            # tracks out to the buses
+            for net, x_end in reach.items():
+                y = tracks[net]
+                bus = BUS_CENTRES[net]
+                self.rect(MET1, bus - 0.2, y - TRACK_WIDTH / 2, x_end + 0.2, y + TRACK_WIDTH / 2)
+                self.via(VIA1, bus, y)
+                bus_top[net] = max(bus_top.get(net, y), y)
+
+            # top-plate strip along the row
+            self.rect(MET4, 0.5 * PITCH_X - 0.4, yc - 0.4, (COLUMNS - 0.5) * PITCH_X + 0.4, yc + 0.4)
+
+        # top-plate spines between columns
+        bottom = (first_row + 0.5) * PITCH_Y - 0.4
+        top = (last_row + 0.5) * PITCH_Y + 0.4
+        for column in (4, 8, 12):
+            self.rect(MET4, column * PITCH_X - 0.3, bottom, column * PITCH_X + 0.3, top)
+        self.label(MET4_LABEL, f"top_{self.side}", 8 * PITCH_X, (first_row + 0.5) * PITCH_Y)
+
+        # buses down to the ports
+        port_y = (first_row - 1) * PITCH_Y - PORT_DROP
+        for net, y in bus_top.items():
+            bus = BUS_CENTRES[net]
+            width = BUS_WIDTHS.get(net, 0.5)
+            self.rect(MET2, bus - width / 2, port_y, bus + width / 2, y + 0.2)
+            self.label(MET2_LABEL, port_name(net, self.side), bus, port_y + 0.3)
+        return first_row, last_row
+
+
+def main():
+    rows = floorplan()
+    check_floorplan(rows)
+
+    library = gdstk.Library("waitwin", unit=1e-6, precision=1e-9)
+    cell = library.new_cell("cdac_array")
+    first_row = last_row = 0
+    for side, mirror in (("p", False), ("n", True)):
+        first_row, last_row = Half(cell, side, mirror).draw(rows)
+
+    # the two inner ring columns share one met4 strip, which joins the substrate net
+    bottom = (first_row - 0.5) * PITCH_Y - 1.42
+    top = (last_row + 1.5) * PITCH_Y + 1.0
+    reach = PITCH_X - 0.75 + HALF_GAP
+    cell.add(gdstk.rectangle((-reach, bottom), (reach, top), layer=MET4[0], datatype=MET4[1]))
+    cell.add(gdstk.Label("vss", (0, (bottom + top) / 2), layer=MET4_LABEL[0], texttype=MET4_LABEL[1]))
+
+    # substrate tap under the ring, tied to the ring through one via stack
+    def add(layer, x0, y0, x1, y1):
+        cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
+
+    span = COLUMNS * PITCH_X + HALF_GAP + 0.75
+    tap_top = bottom - 2.9
+    add(TAP, -span, tap_top - 0.41, span, tap_top)
+    add(PSDM, -span - 0.125, tap_top - 0.535, span + 0.125, tap_top + 0.125)
+    add(LI, -span, tap_top - 0.41, span, tap_top)
+    add(MET1, -span, tap_top - 0.41, span, tap_top)
+    for index in range(int((2 * span - 0.5) / 0.5) + 1):
+        x = -span + 0.25 + 0.5 * index
+        add(LICON, x - 0.085, tap_top - 0.29, x + 0.085, tap_top - 0.12)
+        add(MCON, x - 0.085, tap_top - 0.29, x + 0.085, tap_top - 0.12)
+    stack = bottom - 1.7
+    add(MET1, -0.9, tap_top - 0.41, -0.3, stack + 0.3)
+    add(VIA1, -0.675, stack - 0.075, -0.525, stack + 0.075)
+    add(MET2, -0.9, stack - 0.3, 0.9, stack + 0.3)
+    add(VIA2, -0.1, stack - 0.1, 0.1, stack + 0.1)
+    add(MET3, -0.9, stack - 0.3, 0.9, stack + 0.3)
+    add(VIA3, 0.5, stack - 0.1, 0.7, stack + 0.1)
+    add(MET4, -reach, stack - 0.3, reach, bottom)
+
+    OUTPUT.parent.mkdir(parents=True, exist_ok=True)
+    library.write_gds(OUTPUT)
+    (x0, y0), (x1, y1) = cell.bounding_box()
+    print(f"{OUTPUT.relative_to(ROOT)}: {x1 - x0:.2f} x {y1 - y0:.2f} um")
+
+
+if __name__ == "__main__":
+    main()
