@@ -45,7 +45,8 @@ NETS = ["b8", "b7", "b6", "b5", "b4", "b3", "b2", "b1", "b0", "dummy",
 BUS_START = -4.25
 BUS_SPACE = 0.3
 
-# wider buses for the three largest bits, whose series resistance the c extraction omits
+# the three largest bits get wide buses doubled on met3, because their series resistance adds
+# to the switches' and the c extraction leaves it out
 BUS_WIDTHS = {"b8": 2.0, "b7": 1.0, "b6": 0.6}
 BUS_CENTRES = {}
 edge = BUS_START
@@ -223,6 +224,12 @@ class Half:
             bus = BUS_CENTRES[net]
             width = BUS_WIDTHS.get(net, 0.5)
             self.rect(MET2, bus - width / 2, port_y, bus + width / 2, y + 0.2)
+            if net in BUS_WIDTHS:
+                self.rect(MET3, bus - width / 2, port_y, bus + width / 2, y + 0.2)
+                columns = int((width - 0.37) / 0.4) + 1
+                for row in range(int((y - port_y - 0.2) / 1.0)):
+                    for column in range(columns):
+                        self.via(VIA2, bus + 0.4 * (column - (columns - 1) / 2), port_y + 0.5 + row)
             self.label(MET2_LABEL, port_name(net, self.side), bus, port_y + 0.3)
         return first_row, last_row
 
