@@ -52,7 +52,8 @@ On a fresh machine, these two commands do all the set-up and run the work:
     python3 -m pip install -e . pytest && make test     # builds the logic and passes the tests
 
 `make signoff` runs the whole sign-off (`signoff run signoff/waitwin.toml`), as CI does in
-`.ci/run`.
+`.ci/run`. `make layout` draws the capacitor array, and `signoff run signoff/cdac_array.toml`
+signs it off on its own with DRC, LVS, extraction and its bit-weight row (doc/cdac_array.rst).
 
 ## Ports
 
@@ -92,4 +93,5 @@ A record holds one sample a line, `channel code`, in time order.
 | tables/ | gm/ID, switch resistance and inverter delay tables, with the script that makes them |
 | signoff/ | sign-off configuration, the locked limits and the open items |
 | tests/ | pytest tests, tests/faults/ (planted faults) |
-| doc/ | design review table and design-failure notes |
+| layout/ | gdstk script of the capacitor array and the script of its image |
+| doc/ | design review table, the array layout and design-failure notes |
