@@ -11,9 +11,10 @@ xdut top_p top_n bottom_p8 bottom_p7 bottom_p6 bottom_p5 bottom_p4 bottom_p3 bot
 + offset_p3 offset_p2 offset_p1 offset_p0 offset_n5 offset_n4 offset_n3 offset_n2 offset_n1 offset_n0 gain_p5 gain_p4
 + gain_p3 gain_p2 gain_p1 gain_p0 gain_n5 gain_n4 gain_n3 gain_n2 gain_n1 gain_n0 0
 + cdac_array
-vtop top_source 0 pwl(0 {vcm} 110n {vcm} 110.1n {vcm+step})
-rtop_p top_source top_p 1e9
-rtop_n top_source top_n 1e9
+vtop_p top_source_p 0 pwl(0 {vcm} 110n {vcm} 110.1n {vcm+step})
+rtop_p top_source_p top_p 1e9
+vtop_n top_source_n 0 pwl(0 {vcm} 110n {vcm} 110.1n {vcm+step})
+rtop_n top_source_n top_n 1e9
 
 * bottom plates through 50 ohm, bit k stepping at 10 ns + k 10 ns
 vbottom_p0 bottom_source_p0 0 pwl(0 {vcm} 10n {vcm} 10.1n {vcm+step})
@@ -94,7 +95,7 @@ rreference_unit1 reference_source_unit1 reference_unit1 1
 xreference_unit1 reference_unit1 0 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=1 mult=1
 
 .control
-save v(top_p) v(top_n) v(reference_source_unit2) i(vtop)
+save v(top_p) v(top_n) v(reference_source_unit2) i(vtop_p) i(vtop_n)
 + i(vreference_unit2) i(vreference_unit15) i(vreference_unit1)
 + i(vbottom_p8) i(vbottom_p7) i(vbottom_p6) i(vbottom_p5) i(vbottom_p4)
 + i(vbottom_p3) i(vbottom_p2) i(vbottom_p1) i(vbottom_p0)
@@ -153,19 +154,24 @@ meas tran amplitude find v(reference_source_unit2) at=115n
 meas tran charge_unit2 integ i(vreference_unit2) from=109.5n to=118n
 meas tran charge_unit15 integ i(vreference_unit15) from=109.5n to=118n
 meas tran charge_unit1 integ i(vreference_unit1) from=109.5n to=118n
-meas tran charge_top integ i(vtop) from=109.5n to=118n
+meas tran charge_top_p integ i(vtop_p) from=109.5n to=118n
+meas tran charge_top_n integ i(vtop_n) from=109.5n to=118n
 let unit2 = -charge_unit2 / amplitude
 let unit15 = -charge_unit15 / amplitude
 let unit1 = -charge_unit1 / amplitude
 let unit_ff = 1e15 * unit2
 echo "unit_ff = $&unit_ff"
 
-* both top plates hang on vtop, so each side takes half its charge
-let top_ff = -1e15 * charge_top / amplitude / 2
-let drawn_ff = 1e15 * (512 * unit2 + 63 * unit15 + 63 * unit1)
-let top_parasitic_ff = top_ff - drawn_ff
-echo "top_plate_ff = $&top_ff"
-echo "top_parasitic_ff = $&top_parasitic_ff"
+* top plates, total and beyond the drawn units
+let drawn = 1e15 * (512 * unit2 + 63 * unit15 + 63 * unit1)
+let value = -1e15 * charge_top_p / amplitude
+echo "top_plate_ff_p = $&value"
+let value = value - drawn
+echo "top_parasitic_ff_p = $&value"
+let value = -1e15 * charge_top_n / amplitude
+echo "top_plate_ff_n = $&value"
+let value = value - drawn
+echo "top_parasitic_ff_n = $&value"
 let k = 8
 while k >= 0
   let before = 9.5n + 10n * k
