@@ -25,8 +25,8 @@ MET4_LABEL = (71, 5)
 CAPM = (89, 44)
 
 # cell pitch
-# met3 must stay 1.34 um from any capm but its own, so 2 um units sit 1.5 um apart across
-# and 1.9 um apart up, where each plate's 0.5 um tab to its via2 is
+# Magic keeps met3 1.34 um from any capm but its own, so 2 um units sit 1.5 um apart across
+# and 1.9 um apart up, which leaves room for each plate's 0.5 um tab to its via2
 PITCH_X = 3.5
 PITCH_Y = 3.9
 COLUMNS = 16
@@ -48,13 +48,20 @@ BUS_SPACE = 0.3
 # the three largest bits get wide buses doubled on met3, because their series resistance adds
 # to the switches' and the c extraction leaves it out
 BUS_WIDTHS = {"b8": 2.0, "b7": 1.0, "b6": 0.6}
-BUS_CENTRES = {}
-edge = BUS_START
-for name in NETS:
-    width = BUS_WIDTHS.get(name, 0.5)
-    BUS_CENTRES[name] = edge - width / 2
-    edge -= width + BUS_SPACE
 PORT_DROP = 2.5
+
+
+def bus_centres():
+    centres = {}
+    edge = BUS_START
+    for net in NETS:
+        width = BUS_WIDTHS.get(net, 0.5)
+        centres[net] = edge - width / 2
+        edge -= width + BUS_SPACE
+    return centres
+
+
+BUS_CENTRES = bus_centres()
 
 
 def port_name(net, side):
@@ -64,14 +71,13 @@ def port_name(net, side):
     return f"{kind}_{side}{net[1:]}"
 
 
-# unit assignment
-# centre row of the binary array and the upper row of each split trim bit;
-# its point mirror swaps the single unit of bit 0 for a dummy
+# centre row of the binary array, and the upper row of each split trim bit
 def mixed_row(prefix):
     return ([prefix + "4"] * 4 + [prefix + "3"] * 2 + [prefix + "2", prefix + "1", prefix + "0"]
             + [prefix + "2"] + [prefix + "3"] * 2 + [prefix + "4"] * 4)
 
 
+# the point mirror of a mixed row puts a dummy in place of the single unit of bit 0
 def mirrored(row, dummy):
     return [dummy if net.endswith("0") else net for net in reversed(row)]
 
