@@ -127,12 +127,12 @@ Results
 -------
 
 The figures below are extracted, from ``signoff run signoff/cdac_array.toml`` on commit
-89e11a2 (SIGNOFF PASS). They come from the testbench benches/cdac_bit_weights.sp on the
+4c0b1e2 (SIGNOFF PASS). They come from the testbench benches/cdac_bit_weights.sp on the
 extracted netlist. It steps each bottom plate by vdd/4 through 50 ohm, with the top plates
 held to vdd/2 through 1 Gohm, and reads the step of each top plate. The LSB is the mean step of
-one binary unit (the sum of the nine bit steps over 511). The second run holds the top plates
-through 1 ohm and integrates the charge that each source delivers. The p and n sides give the
-same figures to six digits, so only the p side is listed.
+one binary unit (the sum of the nine bit steps over 511). A second run holds each top plate
+through 1 ohm from its own source and integrates the charge that every source delivers. The p
+and n sides give the same figures to six digits, so only the p side is listed.
 
 .. list-table:: Bit-weight error, LSB (extracted)
    :header-rows: 1
@@ -269,4 +269,4 @@ signoff/cdac_array.toml is a configuration of kind analog with the three corners
 specification. It runs DRC (the kit's KLayout deck and Magic's full rules), LVS, extraction
 and the row bit_weight_error (cdac_bit_weights.max_weight_error_lsb at most 0.25 LSB). The
 planted fault tests/faults/cdac_swapped_units.patch swaps the unit sizes of two neighbouring
-trim rows, and LVS must fail on it. A whole run takes about 26 s of CPU.
+trim rows, and LVS must fail on it. A whole run takes about 24 s of CPU.
