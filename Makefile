@@ -15,10 +15,8 @@ tables:
 tables-check:
 	$(MAKE) -C tables check PYTHON=$(PYTHON)
 
-# the array's LVS schematic drops the wire estimates, which the drawn layout replaces
 layout:
 	$(PYTHON) layout/cdac_array.py
-	sed -e '/^cwire_/d' cells/cdac_array.spice > build/layout/cdac_array.spice
 
 layout-image: layout
 	klayout -zz -r layout/cdac_array_png.py -rd gds=build/layout/cdac_array.gds -rd png=doc/cdac_array.png

@@ -30,21 +30,21 @@ xclock clk_in clk vdd 0 clock_buffer
 xclock_load clk 0 0 bench bench clock_load sky130_fd_sc_hd__clkbuf_16
 
 * input ramps
-* a samples a rising ramp at 18.667 ns and a falling one at 118.667 ns, b 50 ns after each. Each
-* ramp crosses zero at its nominal instant, so half the difference of the two held values of a
-* channel over the slope is that channel's delay, free of its charge-injection offset.
-vinput_p input_p 0 pwl(0n 0.3800 5.6667n 0.3800 19.6667n 0.9400 30n 0.3800 55.6667n 0.3800 69.6667n 0.9400 80n 1.4200 105.6667n 1.4200 119.6667n 0.8600 130n 1.4200 155.6667n 1.4200 169.6667n 0.8600 172n 0.8600)
-vinput_n input_n 0 pwl(0n 1.4200 5.6667n 1.4200 19.6667n 0.8600 30n 1.4200 55.6667n 1.4200 69.6667n 0.8600 80n 0.3800 105.6667n 0.3800 119.6667n 0.9400 130n 0.3800 155.6667n 0.3800 169.6667n 0.9400 172n 0.9400)
+* a samples a rising ramp at 18.667 ns and a falling one three cycles later, b 50 ns after each.
+* Each ramp crosses zero at its nominal instant, so half the difference of the two held values of
+* a channel over the slope is that channel's delay, free of its charge-injection offset.
+vinput_p input_p 0 pwl(0n 0.3800 5.6667n 0.3800 19.6667n 0.9400 30.6667n 1.4200 44.6667n 0.8600 55.6667n 0.3800 69.6667n 0.9400 80.6667n 1.4200 94.6667n 0.8600 97n 0.8600)
+vinput_n input_n 0 pwl(0n 1.4200 5.6667n 1.4200 19.6667n 0.8600 30.6667n 0.3800 44.6667n 0.9400 55.6667n 1.4200 69.6667n 0.8600 80.6667n 0.3800 94.6667n 0.9400 97n 0.9400)
 rinput_p input_p vinp 25
 rinput_n input_n vinn 25
 
 * sequencing from kit buffers, changing just after falling clock edges as the logic's flops do
 vbench bench 0 {vdd}
 vlow low 0 0
-vstart_a start_a_source 0 pwl(0 0 6.2467n 0 6.3267n {vdd} 14.5800n {vdd} 14.6600n 0 106.2466n 0 106.3266n {vdd} 114.5800n {vdd} 114.6600n 0)
-varm_a arm_a_source 0 pwl(0 0 14.5800n 0 14.6600n {vdd} 22.9133n {vdd} 22.9933n 0 114.5800n 0 114.6600n {vdd} 122.9133n {vdd} 122.9933n 0)
-vstart_b start_b_source 0 pwl(0 0 56.2467n 0 56.3267n {vdd} 64.5800n {vdd} 64.6600n 0 156.2466n 0 156.3266n {vdd} 164.5799n {vdd} 164.6599n 0)
-varm_b arm_b_source 0 pwl(0 0 64.5800n 0 64.6600n {vdd} 72.9133n {vdd} 72.9933n 0 164.5799n 0 164.6599n {vdd} 177.0799n {vdd} 177.1599n 0)
+vstart_a start_a_source 0 pwl(0 0 6.2467n 0 6.3267n {vdd} 14.5800n {vdd} 14.6600n 0 31.2467n 0 31.3267n {vdd} 39.5800n {vdd} 39.6600n 0)
+varm_a arm_a_source 0 pwl(0 0 14.5800n 0 14.6600n {vdd} 22.9133n {vdd} 22.9933n 0 39.5800n 0 39.6600n {vdd} 47.9133n {vdd} 47.9933n 0)
+vstart_b start_b_source 0 pwl(0 0 56.2467n 0 56.3267n {vdd} 64.5800n {vdd} 64.6600n 0 81.2466n 0 81.3266n {vdd} 89.5800n {vdd} 89.6600n 0)
+varm_b arm_b_source 0 pwl(0 0 64.5800n 0 64.6600n {vdd} 72.9133n {vdd} 72.9933n 0 89.5800n 0 89.6600n {vdd} 97.9133n {vdd} 97.9933n 0)
 xstart_a start_a_source 0 0 bench bench track_start_a sky130_fd_sc_hd__buf_2
 xarm_a arm_a_source 0 0 bench bench arm_a sky130_fd_sc_hd__buf_2
 xstart_b start_b_source 0 0 bench bench track_start_b sky130_fd_sc_hd__buf_2
@@ -96,13 +96,13 @@ xdecision_load_b decision_b 0 0 bench bench decision_load_b sky130_fd_sc_hd__buf
 cload_decision_b_b decision_b_b 0 2f
 
 .save v(top_p_a) v(top_n_a) v(top_p_b) v(top_n_b)
-.tran 200p 172n
+.tran 200p 97n
 
 * held values once each switch is open
 .meas tran rise_a find par('v(top_p_a)-v(top_n_a)') at=24n
 .meas tran rise_b find par('v(top_p_b)-v(top_n_b)') at=74n
-.meas tran fall_a find par('v(top_p_a)-v(top_n_a)') at=124n
-.meas tran fall_b find par('v(top_p_b)-v(top_n_b)') at=171.5n
+.meas tran fall_a find par('v(top_p_a)-v(top_n_a)') at=49n
+.meas tran fall_b find par('v(top_p_b)-v(top_n_b)') at=96.5n
 .meas tran delay_a_ps param='1e12*(rise_a-fall_a)/(2*slope)'
 .meas tran delay_b_ps param='1e12*(rise_b-fall_b)/(2*slope)'
 .meas tran skew_ps param='delay_b_ps-delay_a_ps'

@@ -54,27 +54,4 @@ xgain_n2 top_n gain_n2 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 m=4 mult=4
 xgain_n1 top_n gain_n1 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 m=2 mult=2
 xgain_n0 top_n gain_n0 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 m=1 mult=1
 
-* wire estimates
-* top plate routing over the array, 60 fF a side
-cwire_top_p top_p vss 60f
-cwire_top_n top_n vss 60f
-* bottom plates to substrate, about 2 % of each capacitor
-cwire_bottom_p8 bottom_p8 vss 47.4f
-cwire_bottom_p7 bottom_p7 vss 23.7f
-cwire_bottom_p6 bottom_p6 vss 11.8f
-cwire_bottom_p5 bottom_p5 vss 5.9f
-cwire_bottom_p4 bottom_p4 vss 3.0f
-cwire_bottom_p3 bottom_p3 vss 1.5f
-cwire_bottom_p2 bottom_p2 vss 0.7f
-cwire_bottom_p1 bottom_p1 vss 0.5f
-cwire_bottom_p0 bottom_p0 vss 0.5f
-cwire_bottom_n8 bottom_n8 vss 47.4f
-cwire_bottom_n7 bottom_n7 vss 23.7f
-cwire_bottom_n6 bottom_n6 vss 11.8f
-cwire_bottom_n5 bottom_n5 vss 5.9f
-cwire_bottom_n4 bottom_n4 vss 3.0f
-cwire_bottom_n3 bottom_n3 vss 1.5f
-cwire_bottom_n2 bottom_n2 vss 0.7f
-cwire_bottom_n1 bottom_n1 vss 0.5f
-cwire_bottom_n0 bottom_n0 vss 0.5f
 .ends cdac_array
