@@ -1,4 +1,4 @@
-Waitwin whole converter at 17 levels a channel, logic in Icarus through d_cosim
+Waitwin whole converter at 8 levels a channel from power-up, logic in Icarus through d_cosim
 .include ../cells/channel.spice
 .include ../cells/waitwin.spice
 .include ../rtl/waitwin_control_cosim.spice
@@ -7,49 +7,39 @@ Waitwin whole converter at 17 levels a channel, logic in Icarus through d_cosim
 * vref sets 1.6 Vpp full scale at gain code 32 with C_dac/C_T of 0.90
 .param vref=0.89
 
-* supply, 0.5 ohm and 1 nH
-vsupply supply_source 0 {vdd}
+* supply, 0.5 ohm and 1 nH, ramped from 0 V over 5 ns
+vsupply supply_source 0 pwl(0 0 5n {vdd})
 rsupply supply_source supply_wire 0.5
 lsupply supply_wire vdd 1n
 
-* references, 1 ohm and 0.5 nH each
-vvrefp_source vrefp_source 0 {0.9+vref/2}
+* references, 1 ohm and 0.5 nH each, ramped with the supply
+* every node starts at 0 V with no operating point, so the first code of each channel shows start-up
+vvrefp_source vrefp_source 0 pwl(0 0 5n {0.9+vref/2})
 rvrefp vrefp_source vrefp_wire 1
 lvrefp vrefp_wire vrefp 0.5n
-vvrefn_source vrefn_source 0 {0.9-vref/2}
+vvrefn_source vrefn_source 0 pwl(0 0 5n {0.9-vref/2})
 rvrefn vrefn_source vrefn_wire 1
 lvrefn vrefn_wire vrefn 0.5n
-vvcm_source vcm_source 0 0.9
+vvcm_source vcm_source 0 pwl(0 0 5n 0.9)
 rvcm vcm_source vcm_wire 1
 lvcm vcm_wire vcm 0.5n
 
 * differential input through 25 ohm a side
 * each level holds 50 ns around one sample, channel b first at 77 ns, channel a at 127 ns
-* levels in LSB: a -438.1 -403.8 -344.7 -267.9 -223.0 -133.5 -69.3 -20.3 53.8 94.2 188.5 249.6 289.1
-* 321.8 354.1 411.3 450.9, b the same mirrored, each channel in shuffled order
+* levels in LSB: a 117.9 -360.5 300.5 -14.5 458.7 -254.1 173.7 232.0, b -97.5 402.3 -396.1 22.8 -173.4 289.0 -41.9 -274.9
 * no spacing is a power-of-two number of LSB, and every bit of both channels takes both values
 vinput_p input_p 0 pwl(
-+ 0n 0.90000 50n 0.90000 52n 0.62336 100n 0.62336 102n 1.04727 150n 1.04727 152n 0.82641
-+ 200n 0.82641 202n 1.15141 250n 1.15141 252n 1.07422 300n 1.07422 302n 0.69070 350n 0.69070
-+ 352n 0.75273 400n 0.75273 402n 1.25227 450n 1.25227 452n 1.16930 500n 1.16930 502n 1.09500
-+ 550n 1.09500 552n 0.64859 600n 0.64859 602n 0.94203 650n 0.94203 652n 1.10930 700n 1.10930
-+ 702n 1.12586 750n 1.12586 752n 1.00430 800n 1.00430 802n 1.22133 850n 1.22133 852n 0.70500
-+ 900n 0.70500 902n 0.58453 950n 0.58453 952n 0.67414 1000n 0.67414 1002n 0.63070 1050n 0.63070
-+ 1052n 0.85797 1100n 0.85797 1102n 1.17664 1150n 1.17664 1152n 1.21547 1200n 1.21547 1202n 0.55773
-+ 1250n 0.55773 1252n 0.91586 1300n 0.91586 1302n 0.97359 1350n 0.97359 1352n 0.95414 1400n 0.95414
-+ 1402n 0.72578 1450n 0.72578 1452n 0.57867 1500n 0.57867 1502n 0.88414 1550n 0.88414 1552n 0.54773
-+ 1600n 0.54773 1602n 0.84586 1650n 0.84586 1652n 1.24227 1700n 1.24227 1702n 0.79570 1750n 0.79570)
++ 0n 0 5n 0.90000 50n 0.90000 52n 0.82383 100n 0.82383 102n 0.99211 150n 0.99211 152n 1.21430
++ 200n 1.21430 202n 0.61836 250n 0.61836 252n 0.59055 300n 0.59055 302n 1.13477 350n 1.13477
++ 352n 0.91781 400n 0.91781 402n 0.88867 450n 0.88867 452n 0.76453 500n 0.76453 502n 1.25836
++ 550n 1.25836 552n 1.12578 600n 1.12578 602n 0.70148 650n 0.70148 652n 0.86727 700n 0.86727
++ 702n 1.03570 750n 1.03570 752n 0.68523 800n 0.68523 802n 1.08125 850n 1.08125)
 vinput_n input_n 0 pwl(
-+ 0n 0.90000 50n 0.90000 52n 1.17664 100n 1.17664 102n 0.75273 150n 0.75273 152n 0.97359
-+ 200n 0.97359 202n 0.64859 250n 0.64859 252n 0.72578 300n 0.72578 302n 1.10930 350n 1.10930
-+ 352n 1.04727 400n 1.04727 402n 0.54773 450n 0.54773 452n 0.63070 500n 0.63070 502n 0.70500
-+ 550n 0.70500 552n 1.15141 600n 1.15141 602n 0.85797 650n 0.85797 652n 0.69070 700n 0.69070
-+ 702n 0.67414 750n 0.67414 752n 0.79570 800n 0.79570 802n 0.57867 850n 0.57867 852n 1.09500
-+ 900n 1.09500 902n 1.21547 950n 1.21547 952n 1.12586 1000n 1.12586 1002n 1.16930 1050n 1.16930
-+ 1052n 0.94203 1100n 0.94203 1102n 0.62336 1150n 0.62336 1152n 0.58453 1200n 0.58453 1202n 1.24227
-+ 1250n 1.24227 1252n 0.88414 1300n 0.88414 1302n 0.82641 1350n 0.82641 1352n 0.84586 1400n 0.84586
-+ 1402n 1.07422 1450n 1.07422 1452n 1.22133 1500n 1.22133 1502n 0.91586 1550n 0.91586 1552n 1.25227
-+ 1600n 1.25227 1602n 0.95414 1650n 0.95414 1652n 0.55773 1700n 0.55773 1702n 1.00430 1750n 1.00430)
++ 0n 0 5n 0.90000 50n 0.90000 52n 0.97617 100n 0.97617 102n 0.80789 150n 0.80789 152n 0.58570
++ 200n 0.58570 202n 1.18164 250n 1.18164 252n 1.20945 300n 1.20945 302n 0.66523 350n 0.66523
++ 352n 0.88219 400n 0.88219 402n 0.91133 450n 0.91133 452n 1.03547 500n 1.03547 502n 0.54164
++ 550n 0.54164 552n 0.67422 600n 0.67422 602n 1.09852 650n 1.09852 652n 0.93273 700n 0.93273
++ 702n 0.76430 750n 0.76430 752n 1.11477 800n 1.11477 802n 0.71875 850n 0.71875)
 rinput_p input_p vinp 25
 rinput_n input_n vinn 25
 
@@ -58,7 +48,7 @@ vclock clock_source 0 pulse(0 {vdd} 2n 80p 80p 4.0867n 8.3333n)
 rclock clock_source clk_in 50
 
 * digital inputs from kit buffers on a bench supply
-vbench bench 0 {vdd}
+vbench bench 0 pwl(0 0 5n {vdd})
 vlow low 0 0
 vreset reset_source 0 pwl(0 0 30n 0 30.1n {vdd})
 xreset reset_source 0 0 bench bench reset_n sky130_fd_sc_hd__buf_2
@@ -114,7 +104,7 @@ xload_dout_channel dout_channel 0 0 bench bench load_dout_channel sky130_fd_sc_h
 * ngspice drops trtol to 1 when XSPICE parts are present; 7, its analog default, gave the same
 * codes on a four-sample run at tt and a third fewer iterations
 .options xtrtol=7
-.tran 200p 1825n
+.tran 200p 925n uic
 
 .control
 run
