@@ -39,9 +39,9 @@ cload_b decision_b_b 0 2f
 .control
 set num_threads=1
 
-* offsets are the differential input at which each comparator's decision turns over, found by
-* bisection with one strobe a step; the corner's own temperature and supply come first, because
-* the deck is handed them and cannot read them back once changed
+* each offset is the differential input at which the decision turns over, found by bisection
+* with one strobe a step; the corner's own temperature and supply come first, because the deck
+* is handed them and cannot read them back once changed
 let corner_a = 0
 let corner_b = 0
 let low_a = -40e-3
@@ -49,9 +49,14 @@ let high_a = 40e-3
 let low_b = -40e-3
 let high_b = 40e-3
 let steps = 13
+let missed = 0
 let condition = 0
 
 while condition < 2
+  let edge_low_a = low_a
+  let edge_high_a = high_a
+  let edge_low_b = low_b
+  let edge_high_b = high_b
   let step = 0
   while step < steps
     let middle_a = (low_a + high_a) / 2
@@ -67,6 +72,8 @@ while condition < 2
     tran 20p 2.5n
     let vote_a = v(xcomparator_a.latch_p)[length(time) - 1] - v(xcomparator_a.latch_n)[length(time) - 1]
     let vote_b = v(xcomparator_b.latch_p)[length(time) - 1] - v(xcomparator_b.latch_n)[length(time) - 1]
+
+    * keep only the votes, so that no run's vectors pile up
     set vote_a_value = "$&vote_a"
     set vote_b_value = "$&vote_b"
     destroy all
@@ -87,8 +94,22 @@ while condition < 2
     let step = step + 1
   end
 
-  * after the corner, the trim condition in a bracket around the corner's offsets
-  if condition = 0
+  * an offset outside its bracket leaves one end unmoved
+  if low_a eq edge_low_a
+    let missed = 1
+  end
+  if high_a eq edge_high_a
+    let missed = 1
+  end
+  if low_b eq edge_low_b
+    let missed = 1
+  end
+  if high_b eq edge_high_b
+    let missed = 1
+  end
+
+  * then 27 C and 1.8 V, in a bracket of 2.5 mV either side of the corner's offsets
+  if condition eq 0
     let corner_a = (low_a + high_a) / 2
     let corner_b = (low_b + high_b) / 2
     let low_a = corner_a - 2.5e-3
@@ -102,6 +123,7 @@ while condition < 2
   let condition = condition + 1
 end
 
+* a missed bracket prints no drift, so the row fails
 let trim_a = (low_a + high_a) / 2
 let trim_b = (low_b + high_b) / 2
 let offset_a_mv = 1e3 * trim_a
@@ -109,6 +131,10 @@ let offset_b_mv = 1e3 * trim_b
 let drift_mv = 1e3 * ((corner_a - corner_b) - (trim_a - trim_b))
 echo "offset_a_mv = $&offset_a_mv"
 echo "offset_b_mv = $&offset_b_mv"
-echo "drift_mv = $&drift_mv"
+if missed eq 0
+  echo "drift_mv = $&drift_mv"
+else
+  echo "an offset lies outside its bisection bracket"
+end
 .endc
 .end
