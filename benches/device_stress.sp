@@ -1,5 +1,4 @@
 Waitwin bootstrap switch terminal and junction voltages over track and hold cycles
-.include ../cells/channel.spice
 
 .param vref=0.89
 
@@ -61,74 +60,77 @@ xdecision decision 0 0 bench bench decision_load sky130_fd_sc_hd__buf_1
 .tran 10p 155n 0 10p
 
 * every pair of terminals of every switch device, after the bench's own start
-.meas tran t_p_top_gate max par('abs(v(top_p)-v(xswitch_p.gate))') from=20n
-.meas tran t_p_gate_vin max par('abs(v(xswitch_p.gate)-v(vinp))') from=20n
-.meas tran t_p_top_vin max par('abs(v(top_p)-v(vinp))') from=20n
-.meas tran t_p_cap_bottom_track_b max par('abs(v(xswitch_p.cap_bottom)-v(track_b))') from=20n
-.meas tran t_p_track_b_vss max par('abs(v(track_b)-0)') from=20n
-.meas tran t_p_cap_bottom_vss max par('abs(v(xswitch_p.cap_bottom)-0)') from=20n
-.meas tran t_p_cap_top_gate max par('abs(v(xswitch_p.cap_top)-v(xswitch_p.gate))') from=20n
-.meas tran t_p_gate_vdd max par('abs(v(xswitch_p.gate)-v(vdd))') from=20n
-.meas tran t_p_cap_top_vdd max par('abs(v(xswitch_p.cap_top)-v(vdd))') from=20n
-.meas tran t_p_vdd_gate_mid max par('abs(v(vdd)-v(xswitch_p.gate_mid))') from=20n
-.meas tran t_p_gate_gate_mid max par('abs(v(xswitch_p.gate)-v(xswitch_p.gate_mid))') from=20n
-.meas tran t_p_gate_mid_track_b max par('abs(v(xswitch_p.gate_mid)-v(track_b))') from=20n
-.meas tran t_p_gate_mid_vss max par('abs(v(xswitch_p.gate_mid)-0)') from=20n
-.meas tran t_p_gate_pgate max par('abs(v(xswitch_p.gate)-v(xswitch_p.pgate))') from=20n
-.meas tran t_p_pgate_cap_top max par('abs(v(xswitch_p.pgate)-v(xswitch_p.cap_top))') from=20n
-.meas tran t_p_pgate_track max par('abs(v(xswitch_p.pgate)-v(track))') from=20n
-.meas tran t_p_track_vdd max par('abs(v(track)-v(vdd))') from=20n
-.meas tran t_p_pgate_vdd max par('abs(v(xswitch_p.pgate)-v(vdd))') from=20n
-.meas tran t_p_track_cap_bottom max par('abs(v(track)-v(xswitch_p.cap_bottom))') from=20n
-.meas tran t_p_pgate_cap_bottom max par('abs(v(xswitch_p.pgate)-v(xswitch_p.cap_bottom))') from=20n
-.meas tran t_p_gate_cap_bottom max par('abs(v(xswitch_p.gate)-v(xswitch_p.cap_bottom))') from=20n
-.meas tran t_p_cap_bottom_vin max par('abs(v(xswitch_p.cap_bottom)-v(vinp))') from=20n
-.meas tran t_n_top_gate max par('abs(v(top_n)-v(xswitch_n.gate))') from=20n
-.meas tran t_n_gate_vin max par('abs(v(xswitch_n.gate)-v(vinn))') from=20n
-.meas tran t_n_top_vin max par('abs(v(top_n)-v(vinn))') from=20n
-.meas tran t_n_cap_bottom_track_b max par('abs(v(xswitch_n.cap_bottom)-v(track_b))') from=20n
-.meas tran t_n_track_b_vss max par('abs(v(track_b)-0)') from=20n
-.meas tran t_n_cap_bottom_vss max par('abs(v(xswitch_n.cap_bottom)-0)') from=20n
-.meas tran t_n_cap_top_gate max par('abs(v(xswitch_n.cap_top)-v(xswitch_n.gate))') from=20n
-.meas tran t_n_gate_vdd max par('abs(v(xswitch_n.gate)-v(vdd))') from=20n
-.meas tran t_n_cap_top_vdd max par('abs(v(xswitch_n.cap_top)-v(vdd))') from=20n
-.meas tran t_n_vdd_gate_mid max par('abs(v(vdd)-v(xswitch_n.gate_mid))') from=20n
-.meas tran t_n_gate_gate_mid max par('abs(v(xswitch_n.gate)-v(xswitch_n.gate_mid))') from=20n
-.meas tran t_n_gate_mid_track_b max par('abs(v(xswitch_n.gate_mid)-v(track_b))') from=20n
-.meas tran t_n_gate_mid_vss max par('abs(v(xswitch_n.gate_mid)-0)') from=20n
-.meas tran t_n_gate_pgate max par('abs(v(xswitch_n.gate)-v(xswitch_n.pgate))') from=20n
-.meas tran t_n_pgate_cap_top max par('abs(v(xswitch_n.pgate)-v(xswitch_n.cap_top))') from=20n
-.meas tran t_n_pgate_track max par('abs(v(xswitch_n.pgate)-v(track))') from=20n
-.meas tran t_n_track_vdd max par('abs(v(track)-v(vdd))') from=20n
-.meas tran t_n_pgate_vdd max par('abs(v(xswitch_n.pgate)-v(vdd))') from=20n
-.meas tran t_n_track_cap_bottom max par('abs(v(track)-v(xswitch_n.cap_bottom))') from=20n
-.meas tran t_n_pgate_cap_bottom max par('abs(v(xswitch_n.pgate)-v(xswitch_n.cap_bottom))') from=20n
-.meas tran t_n_gate_cap_bottom max par('abs(v(xswitch_n.gate)-v(xswitch_n.cap_bottom))') from=20n
-.meas tran t_n_cap_bottom_vin max par('abs(v(xswitch_n.cap_bottom)-v(vinn))') from=20n
+.meas tran terminal_p_gate_vin max par('abs(v(xswitch_p.gate)-v(vinp))') from=20n
+.meas tran terminal_p_gate_top max par('abs(v(xswitch_p.gate)-v(top_p))') from=20n
+.meas tran terminal_p_top_vin max par('abs(v(top_p)-v(vinp))') from=20n
+.meas tran terminal_p_track_b_vss max par('abs(v(track_b)-0)') from=20n
+.meas tran terminal_p_cap_bottom_track_b max par('abs(v(xswitch_p.cap_bottom)-v(track_b))') from=20n
+.meas tran terminal_p_cap_bottom_vss max par('abs(v(xswitch_p.cap_bottom)-0)') from=20n
+.meas tran terminal_p_gate_vdd max par('abs(v(xswitch_p.gate)-v(vdd))') from=20n
+.meas tran terminal_p_cap_top_gate max par('abs(v(xswitch_p.cap_top)-v(xswitch_p.gate))') from=20n
+.meas tran terminal_p_cap_top_vdd max par('abs(v(xswitch_p.cap_top)-v(vdd))') from=20n
+.meas tran terminal_p_gate_mid_vdd max par('abs(v(xswitch_p.gate_mid)-v(vdd))') from=20n
+.meas tran terminal_p_gate_gate_mid max par('abs(v(xswitch_p.gate)-v(xswitch_p.gate_mid))') from=20n
+.meas tran terminal_p_gate_mid_track_b max par('abs(v(xswitch_p.gate_mid)-v(track_b))') from=20n
+.meas tran terminal_p_gate_mid_vss max par('abs(v(xswitch_p.gate_mid)-0)') from=20n
+.meas tran terminal_p_cap_top_pgate max par('abs(v(xswitch_p.cap_top)-v(xswitch_p.pgate))') from=20n
+.meas tran terminal_p_gate_pgate max par('abs(v(xswitch_p.gate)-v(xswitch_p.pgate))') from=20n
+.meas tran terminal_p_track_vdd max par('abs(v(track)-v(vdd))') from=20n
+.meas tran terminal_p_pgate_track max par('abs(v(xswitch_p.pgate)-v(track))') from=20n
+.meas tran terminal_p_pgate_vdd max par('abs(v(xswitch_p.pgate)-v(vdd))') from=20n
+.meas tran terminal_p_cap_bottom_track max par('abs(v(xswitch_p.cap_bottom)-v(track))') from=20n
+.meas tran terminal_p_cap_bottom_pgate max par('abs(v(xswitch_p.cap_bottom)-v(xswitch_p.pgate))') from=20n
+.meas tran terminal_p_cap_bottom_gate max par('abs(v(xswitch_p.cap_bottom)-v(xswitch_p.gate))') from=20n
+.meas tran terminal_p_cap_bottom_vin max par('abs(v(xswitch_p.cap_bottom)-v(vinp))') from=20n
+.meas tran terminal_n_gate_vin max par('abs(v(xswitch_n.gate)-v(vinn))') from=20n
+.meas tran terminal_n_gate_top max par('abs(v(xswitch_n.gate)-v(top_n))') from=20n
+.meas tran terminal_n_top_vin max par('abs(v(top_n)-v(vinn))') from=20n
+.meas tran terminal_n_track_b_vss max par('abs(v(track_b)-0)') from=20n
+.meas tran terminal_n_cap_bottom_track_b max par('abs(v(xswitch_n.cap_bottom)-v(track_b))') from=20n
+.meas tran terminal_n_cap_bottom_vss max par('abs(v(xswitch_n.cap_bottom)-0)') from=20n
+.meas tran terminal_n_gate_vdd max par('abs(v(xswitch_n.gate)-v(vdd))') from=20n
+.meas tran terminal_n_cap_top_gate max par('abs(v(xswitch_n.cap_top)-v(xswitch_n.gate))') from=20n
+.meas tran terminal_n_cap_top_vdd max par('abs(v(xswitch_n.cap_top)-v(vdd))') from=20n
+.meas tran terminal_n_gate_mid_vdd max par('abs(v(xswitch_n.gate_mid)-v(vdd))') from=20n
+.meas tran terminal_n_gate_gate_mid max par('abs(v(xswitch_n.gate)-v(xswitch_n.gate_mid))') from=20n
+.meas tran terminal_n_gate_mid_track_b max par('abs(v(xswitch_n.gate_mid)-v(track_b))') from=20n
+.meas tran terminal_n_gate_mid_vss max par('abs(v(xswitch_n.gate_mid)-0)') from=20n
+.meas tran terminal_n_cap_top_pgate max par('abs(v(xswitch_n.cap_top)-v(xswitch_n.pgate))') from=20n
+.meas tran terminal_n_gate_pgate max par('abs(v(xswitch_n.gate)-v(xswitch_n.pgate))') from=20n
+.meas tran terminal_n_track_vdd max par('abs(v(track)-v(vdd))') from=20n
+.meas tran terminal_n_pgate_track max par('abs(v(xswitch_n.pgate)-v(track))') from=20n
+.meas tran terminal_n_pgate_vdd max par('abs(v(xswitch_n.pgate)-v(vdd))') from=20n
+.meas tran terminal_n_cap_bottom_track max par('abs(v(xswitch_n.cap_bottom)-v(track))') from=20n
+.meas tran terminal_n_cap_bottom_pgate max par('abs(v(xswitch_n.cap_bottom)-v(xswitch_n.pgate))') from=20n
+.meas tran terminal_n_cap_bottom_gate max par('abs(v(xswitch_n.cap_bottom)-v(xswitch_n.gate))') from=20n
+.meas tran terminal_n_cap_bottom_vin max par('abs(v(xswitch_n.cap_bottom)-v(vinn))') from=20n
 
-* every junction, forward bias positive
-.meas tran j_p_vss_top max par('0-v(top_p)') from=20n
-.meas tran j_p_vss_vin max par('0-v(vinp)') from=20n
-.meas tran j_p_vss_cap_bottom max par('0-v(xswitch_p.cap_bottom)') from=20n
-.meas tran j_p_vss_gate_mid max par('0-v(xswitch_p.gate_mid)') from=20n
-.meas tran j_p_vss_gate max par('0-v(xswitch_p.gate)') from=20n
-.meas tran j_p_vss_pgate max par('0-v(xswitch_p.pgate)') from=20n
-.meas tran j_p_vss_cap_top max par('0-v(xswitch_p.cap_top)') from=20n
-.meas tran j_p_vdd_cap_top max par('v(vdd)-v(xswitch_p.cap_top)') from=20n
-.meas tran j_p_gate_cap_top max par('v(xswitch_p.gate)-v(xswitch_p.cap_top)') from=20n
-.meas tran j_p_pgate_vdd max par('v(xswitch_p.pgate)-v(vdd)') from=20n
-.meas tran j_n_vss_top max par('0-v(top_n)') from=20n
-.meas tran j_n_vss_vin max par('0-v(vinn)') from=20n
-.meas tran j_n_vss_cap_bottom max par('0-v(xswitch_n.cap_bottom)') from=20n
-.meas tran j_n_vss_gate_mid max par('0-v(xswitch_n.gate_mid)') from=20n
-.meas tran j_n_vss_gate max par('0-v(xswitch_n.gate)') from=20n
-.meas tran j_n_vss_pgate max par('0-v(xswitch_n.pgate)') from=20n
-.meas tran j_n_vss_cap_top max par('0-v(xswitch_n.cap_top)') from=20n
-.meas tran j_n_vdd_cap_top max par('v(vdd)-v(xswitch_n.cap_top)') from=20n
-.meas tran j_n_gate_cap_top max par('v(xswitch_n.gate)-v(xswitch_n.cap_top)') from=20n
-.meas tran j_n_pgate_vdd max par('v(xswitch_n.pgate)-v(vdd)') from=20n
+* every junction, anode first, so forward bias is positive
+.meas tran junction_p_vss_top max par('0-v(top_p)') from=20n
+.meas tran junction_p_vss_vin max par('0-v(vinp)') from=20n
+.meas tran junction_p_vss_cap_bottom max par('0-v(xswitch_p.cap_bottom)') from=20n
+.meas tran junction_p_vss_cap_top max par('0-v(xswitch_p.cap_top)') from=20n
+.meas tran junction_p_vdd_cap_top max par('v(vdd)-v(xswitch_p.cap_top)') from=20n
+.meas tran junction_p_vss_gate max par('0-v(xswitch_p.gate)') from=20n
+.meas tran junction_p_vss_gate_mid max par('0-v(xswitch_p.gate_mid)') from=20n
+.meas tran junction_p_gate_cap_top max par('v(xswitch_p.gate)-v(xswitch_p.cap_top)') from=20n
+.meas tran junction_p_pgate_vdd max par('v(xswitch_p.pgate)-v(vdd)') from=20n
+.meas tran junction_p_vss_vdd max par('0-v(vdd)') from=20n
+.meas tran junction_p_vss_pgate max par('0-v(xswitch_p.pgate)') from=20n
+.meas tran junction_n_vss_top max par('0-v(top_n)') from=20n
+.meas tran junction_n_vss_vin max par('0-v(vinn)') from=20n
+.meas tran junction_n_vss_cap_bottom max par('0-v(xswitch_n.cap_bottom)') from=20n
+.meas tran junction_n_vss_cap_top max par('0-v(xswitch_n.cap_top)') from=20n
+.meas tran junction_n_vdd_cap_top max par('v(vdd)-v(xswitch_n.cap_top)') from=20n
+.meas tran junction_n_vss_gate max par('0-v(xswitch_n.gate)') from=20n
+.meas tran junction_n_vss_gate_mid max par('0-v(xswitch_n.gate_mid)') from=20n
+.meas tran junction_n_gate_cap_top max par('v(xswitch_n.gate)-v(xswitch_n.cap_top)') from=20n
+.meas tran junction_n_pgate_vdd max par('v(xswitch_n.pgate)-v(vdd)') from=20n
+.meas tran junction_n_vss_vdd max par('0-v(vdd)') from=20n
+.meas tran junction_n_vss_pgate max par('0-v(xswitch_n.pgate)') from=20n
 
 * worst of each
-.meas tran max_terminal_v param='max(max(max(max(max(max(t_p_top_gate,t_p_gate_vin),max(t_p_top_vin,t_p_cap_bottom_track_b)),max(max(t_p_track_b_vss,t_p_cap_bottom_vss),max(t_p_cap_top_gate,t_p_gate_vdd))),max(max(max(t_p_cap_top_vdd,t_p_vdd_gate_mid),max(t_p_gate_gate_mid,t_p_gate_mid_track_b)),max(max(t_p_gate_mid_vss,t_p_gate_pgate),max(t_p_pgate_cap_top,t_p_pgate_track)))),max(max(max(max(t_p_track_vdd,t_p_pgate_vdd),max(t_p_track_cap_bottom,t_p_pgate_cap_bottom)),max(max(t_p_gate_cap_bottom,t_p_cap_bottom_vin),max(t_n_top_gate,t_n_gate_vin))),max(max(max(t_n_top_vin,t_n_cap_bottom_track_b),max(t_n_track_b_vss,t_n_cap_bottom_vss)),max(max(t_n_cap_top_gate,t_n_gate_vdd),max(t_n_cap_top_vdd,t_n_vdd_gate_mid))))),max(max(max(max(t_n_gate_gate_mid,t_n_gate_mid_track_b),max(t_n_gate_mid_vss,t_n_gate_pgate)),max(max(t_n_pgate_cap_top,t_n_pgate_track),max(t_n_track_vdd,t_n_pgate_vdd))),max(max(t_n_track_cap_bottom,t_n_pgate_cap_bottom),max(t_n_gate_cap_bottom,t_n_cap_bottom_vin))))'
-.meas tran max_forward_v param='max(max(max(max(max(j_p_vss_top,j_p_vss_vin),max(j_p_vss_cap_bottom,j_p_vss_gate_mid)),max(max(j_p_vss_gate,j_p_vss_pgate),max(j_p_vss_cap_top,j_p_vdd_cap_top))),max(max(max(j_p_gate_cap_top,j_p_pgate_vdd),max(j_n_vss_top,j_n_vss_vin)),max(max(j_n_vss_cap_bottom,j_n_vss_gate_mid),max(j_n_vss_gate,j_n_vss_pgate)))),max(max(j_n_vss_cap_top,j_n_vdd_cap_top),max(j_n_gate_cap_top,j_n_pgate_vdd)))'
+.meas tran max_terminal_v param='max(max(max(max(max(max(terminal_p_gate_vin,terminal_p_gate_top),max(terminal_p_top_vin,terminal_p_track_b_vss)),max(max(terminal_p_cap_bottom_track_b,terminal_p_cap_bottom_vss),max(terminal_p_gate_vdd,terminal_p_cap_top_gate))),max(max(max(terminal_p_cap_top_vdd,terminal_p_gate_mid_vdd),max(terminal_p_gate_gate_mid,terminal_p_gate_mid_track_b)),max(max(terminal_p_gate_mid_vss,terminal_p_cap_top_pgate),max(terminal_p_gate_pgate,terminal_p_track_vdd)))),max(max(max(max(terminal_p_pgate_track,terminal_p_pgate_vdd),max(terminal_p_cap_bottom_track,terminal_p_cap_bottom_pgate)),max(max(terminal_p_cap_bottom_gate,terminal_p_cap_bottom_vin),max(terminal_n_gate_vin,terminal_n_gate_top))),max(max(max(terminal_n_top_vin,terminal_n_track_b_vss),max(terminal_n_cap_bottom_track_b,terminal_n_cap_bottom_vss)),max(max(terminal_n_gate_vdd,terminal_n_cap_top_gate),max(terminal_n_cap_top_vdd,terminal_n_gate_mid_vdd))))),max(max(max(max(terminal_n_gate_gate_mid,terminal_n_gate_mid_track_b),max(terminal_n_gate_mid_vss,terminal_n_cap_top_pgate)),max(max(terminal_n_gate_pgate,terminal_n_track_vdd),max(terminal_n_pgate_track,terminal_n_pgate_vdd))),max(max(terminal_n_cap_bottom_track,terminal_n_cap_bottom_pgate),max(terminal_n_cap_bottom_gate,terminal_n_cap_bottom_vin))))'
+.meas tran max_forward_v param='max(max(max(max(max(junction_p_vss_top,junction_p_vss_vin),max(junction_p_vss_cap_bottom,junction_p_vss_cap_top)),max(max(junction_p_vdd_cap_top,junction_p_vss_gate),max(junction_p_vss_gate_mid,junction_p_gate_cap_top))),max(max(max(junction_p_pgate_vdd,junction_p_vss_vdd),max(junction_p_vss_pgate,junction_n_vss_top)),max(max(junction_n_vss_vin,junction_n_vss_cap_bottom),max(junction_n_vss_cap_top,junction_n_vdd_cap_top)))),max(max(max(junction_n_vss_gate,junction_n_vss_gate_mid),max(junction_n_gate_cap_top,junction_n_pgate_vdd)),max(junction_n_vss_vdd,junction_n_vss_pgate)))'
+
 .end

@@ -72,8 +72,10 @@ schematic, unless a row says otherwise.
      - The trim rows added the pre-trim mismatch as an ideal source, so nothing drifted.
      - The trim bench shifts the threshold of one input device of channel A's comparator and adds
        MIM capacitance on A's top plates.
-     - offset_residual and gain_residual rows. The comparator_drift and trim_mismatch rows are not
-       built yet and stand in signoff/pending.
+     - offset_residual and gain_residual rows. The comparator_drift row (30 samples at each
+       corner, schematic, `signoff sim`) gives 0.018 and 0.21 mV at tt and ss but 1.57 mV at ff,
+       85 C, where the input pair dominates, so it stands in signoff/pending. The trim_mismatch
+       row is not built yet.
    * - R10
      - serious
      - A model with identical channels shows no interleave spur.
@@ -95,7 +97,9 @@ schematic, unless a row says otherwise.
      - minor
      - The voltage rule counted the switch's gate-to-bulk voltage.
      - Rule restated for gate, source and drain.
-     - device_stress row, not built yet, in signoff/pending.
+     - device_stress_terminal and device_stress_junction rows at every corner and both
+       temperature ends. The switch misses both (2.49 to 2.59 V, 0.56 to 0.61 V, schematic,
+       `signoff sim`), so they stand in signoff/pending.
    * - R14
      - minor
      - A drawn array judged only in a configuration of kind models runs no DRC or LVS.
