@@ -27,12 +27,12 @@ xstrobe_a strobe_source 0 0 vdd vdd strobe_a sky130_fd_sc_hd__buf_2
 xstrobe_b strobe_source 0 0 vdd vdd strobe_b sky130_fd_sc_hd__buf_2
 
 * two comparators, each with its own mismatch draw, loaded by a logic flop input
-xcomparator_a top_ap top_an strobe_a decision_a decision_b_a vdd 0 comparator
-xcomparator_b top_bp top_bn strobe_b decision_b decision_b_b vdd 0 comparator
-xload_a decision_a 0 0 vdd vdd load_a sky130_fd_sc_hd__buf_1
-xload_b decision_b 0 0 vdd vdd load_b sky130_fd_sc_hd__buf_1
-cload_a decision_b_a 0 2f
-cload_b decision_b_b 0 2f
+xcomparator_a top_ap top_an strobe_a outp_a outn_a vdd 0 comparator
+xcomparator_b top_bp top_bn strobe_b outp_b outn_b vdd 0 comparator
+xload_a outp_a 0 0 vdd vdd load_a sky130_fd_sc_hd__buf_1
+xload_b outp_b 0 0 vdd vdd load_b sky130_fd_sc_hd__buf_1
+cload_a outn_a 0 2f
+cload_b outn_b 0 2f
 
 .save v(xcomparator_a.latch_p) v(xcomparator_a.latch_n) v(xcomparator_b.latch_p) v(xcomparator_b.latch_n)
 
