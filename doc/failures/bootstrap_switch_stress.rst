@@ -45,12 +45,19 @@ forward bias to 0.27 V but left pgate 2.14 V from vdd. At 1.9 V any device with 
 that touches cap_bottom or pgate allows only 50 mV of dip, and a local inverter on a fast edge
 overshoots its rail by up to 70 mV.
 
-A floating latch was tried in scratch decks: an nmos from the gate to cap_bottom and xconnect,
-both on pgate, weak keepers from pgate to cap_top and cap_bottom on the gate, and a MIM on pgate
-kicked by track_b. Its best version reached 2.01 V and 0.44 V at ff, 85 C, and its gate crossed
-the input plus a threshold 30 to 60 ps later than now, because the gate's charge lifts the
-floating cap_bottom. A kick capacitor large enough to flip the latch against its keepers also
-slowed track_b's edge. The cell is unchanged, and the device_stress rows stand in
-signoff/pending. A fix needs a switch with a bootstrapped discharge path and its own drive, and
-the change goes through design review because it moves the sampling edge and the load on
-track_b.
+The grounded cascode is also at the limit without any transient. At ss, 0 C with the input at
+1.5 V it sits at 1.95 V while the switch tracks (gate 3.07 V, gate_mid 1.12 V), because its
+source cannot rise above vdd less a threshold with body effect.
+
+A floating latch was tried in scratch decks. An nmos from the gate to cap_bottom and xconnect
+share pgate, weak keepers from pgate to cap_top and cap_bottom take the gate, and a MIM of about
+160 fF kicks pgate from a local inverter of track. About 390 fF of MIM on cap_bottom absorbs the
+gate's charge at turn-off, and an 8 um nmos driven from a copy of the gate holds cap_bottom at
+track start. Its best version met both limits at ff at both temperature ends (1.950 V, 0.25 V),
+with the gate crossing the input plus a threshold 20 ps later and 20 to 35 % more slowly, and
+tracking settled as before. It failed at tt, 85 C and ss, 0 C (2.18 and 2.21 V between pgate and
+the gate at the first track start, not investigated further), its gate copy reached 2.02 V at
+ss, 0 C, and a small change of one keeper or of the kick inverter broke it at ff. The cell is unchanged, and
+the device_stress rows stand in signoff/pending. A fix needs a switch with a bootstrapped
+discharge path and its own drive, with margin on each race at every corner, and it goes through
+design review because it moves the sampling edge and the load on track.
