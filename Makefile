@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/waitwin.toml
 CORES ?= $(shell nproc)
 
-.PHONY: all rtl tables tables-check test layout layout-image signoff demo clean
+.PHONY: all rtl tables tables-check test layout layout-image signoff demo crossed clean
 
 all: rtl
 
@@ -34,6 +34,18 @@ demo: rtl
 	signoff sim $(CONFIG) converter_gates --corner tt
 	$(PYTHON) -m waitwin.measure converter --vdd 1.8 \
 		build/signoff/waitwin.sim.converter_gates/spec/converter_gates/tt/converter_gates.txt
+
+# each block's shortest bench at the crossed corners, outside sign-off; logs in build/crossed
+CROSSED_CORNERS := ss_hot_high_supply,ff_hot_low_supply,ff_cold,ss_passives_low,ff_passives_high
+crossed: rtl layout
+	mkdir -p build/crossed
+	status=0; \
+	for bench in skew comparator_drift device_stress converter; do \
+		signoff sim corners/crossed.toml $$bench --corner $(CROSSED_CORNERS) --samples 0 -j $(CORES) \
+			> build/crossed/$$bench.log 2>&1 || status=1; \
+		cat build/crossed/$$bench.log; \
+	done; \
+	exit $$status
 
 clean:
 	rm -rf build

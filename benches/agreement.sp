@@ -7,19 +7,20 @@ Waitwin whole converter on a slow sine with trim codes near the ends of their ra
 * vref sets 1.6 Vpp full scale at gain code 32 with C_dac/C_T of 0.90
 .param vref=0.89
 
-* supply, 0.5 ohm and 1 nH
-vsupply supply_source 0 {vdd}
+* supply, 0.5 ohm and 1 nH, ramped from 0 V over 5 ns
+vsupply supply_source 0 pwl(0 0 5n {vdd})
 rsupply supply_source supply_wire 0.5
 lsupply supply_wire vdd 1n
 
-* references, 1 ohm and 0.5 nH each
-vvrefp_source vrefp_source 0 {0.9+vref/2}
+* references, 1 ohm and 0.5 nH each, ramped with the supply
+* every node starts at 0 V with no operating point, so the first code of each channel shows start-up
+vvrefp_source vrefp_source 0 pwl(0 0 5n {0.9+vref/2})
 rvrefp vrefp_source vrefp_wire 1
 lvrefp vrefp_wire vrefp 0.5n
-vvrefn_source vrefn_source 0 {0.9-vref/2}
+vvrefn_source vrefn_source 0 pwl(0 0 5n {0.9-vref/2})
 rvrefn vrefn_source vrefn_wire 1
 lvrefn vrefn_wire vrefn 0.5n
-vvcm_source vcm_source 0 0.9
+vvcm_source vcm_source 0 pwl(0 0 5n 0.9)
 rvcm vcm_source vcm_wire 1
 lvcm vcm_wire vcm 0.5n
 
@@ -36,7 +37,7 @@ vclock clock_source 0 pulse(0 {vdd} 2n 80p 80p 4.0867n 8.3333n)
 rclock clock_source clk_in 50
 
 * digital inputs from kit buffers on a bench supply
-vbench bench 0 {vdd}
+vbench bench 0 pwl(0 0 5n {vdd})
 vlow low 0 0
 vreset reset_source 0 pwl(0 0 30n 0 30.1n {vdd})
 xreset reset_source 0 0 bench bench reset_n sky130_fd_sc_hd__buf_2
@@ -92,7 +93,7 @@ xload_dout_channel dout_channel 0 0 bench bench load_dout_channel sky130_fd_sc_h
 * ngspice drops trtol to 1 when XSPICE parts are present; 7, its analog default, gave the same
 * codes on a four-sample run at tt and a third fewer iterations
 .options xtrtol=7
-.tran 200p 3380n
+.tran 200p 3380n uic
 
 .control
 run

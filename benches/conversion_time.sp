@@ -6,19 +6,20 @@ Waitwin conversion time, both channels, logic as kit transistors, worst-case cod
 * vref sets 1.6 Vpp full scale at gain code 32 with C_dac/C_T of 0.90
 .param vref=0.89
 
-* supply, 0.5 ohm and 1 nH
-vsupply supply_source 0 {vdd}
+* supply, 0.5 ohm and 1 nH, ramped from 0 V over 5 ns
+vsupply supply_source 0 pwl(0 0 5n {vdd})
 rsupply supply_source supply_wire 0.5
 lsupply supply_wire vdd 1n
 
-* references, 1 ohm and 0.5 nH each
-vvrefp_source vrefp_source 0 {0.9+vref/2}
+* references, 1 ohm and 0.5 nH each, ramped with the supply
+* every node starts at 0 V with no operating point, so the first code of each channel shows start-up
+vvrefp_source vrefp_source 0 pwl(0 0 5n {0.9+vref/2})
 rvrefp vrefp_source vrefp_wire 1
 lvrefp vrefp_wire vrefp 0.5n
-vvrefn_source vrefn_source 0 {0.9-vref/2}
+vvrefn_source vrefn_source 0 pwl(0 0 5n {0.9-vref/2})
 rvrefn vrefn_source vrefn_wire 1
 lvrefn vrefn_wire vrefn 0.5n
-vvcm_source vcm_source 0 0.9
+vvcm_source vcm_source 0 pwl(0 0 5n 0.9)
 rvcm vcm_source vcm_wire 1
 lvcm vcm_wire vcm 0.5n
 
@@ -26,8 +27,8 @@ lvcm vcm_wire vcm 0.5n
 * b samples at 77 ns and 177 ns, a at 127 ns and 227 ns
 * near full scale first, so that every bit steps one way and loads the references most,
 * then a quarter LSB either side of zero, so that the comparator sees its least overdrive
-vinput_p input_p 0 pwl(0n 0.90000 50n 0.90000 52n 0.51025 100n 0.51025 102n 1.28955 150n 1.28955 152n 0.90019 200n 0.90019 202n 0.89980 250n 0.89980)
-vinput_n input_n 0 pwl(0n 0.90000 50n 0.90000 52n 1.28975 100n 1.28975 102n 0.51045 150n 0.51045 152n 0.89981 200n 0.89981 202n 0.90021 250n 0.90021)
+vinput_p input_p 0 pwl(0n 0 5n 0.90000 50n 0.90000 52n 0.51025 100n 0.51025 102n 1.28955 150n 1.28955 152n 0.90019 200n 0.90019 202n 0.89980 250n 0.89980)
+vinput_n input_n 0 pwl(0n 0 5n 0.90000 50n 0.90000 52n 1.28975 100n 1.28975 102n 0.51045 150n 0.51045 152n 0.89981 200n 0.89981 202n 0.90021 250n 0.90021)
 rinput_p input_p vinp 25
 rinput_n input_n vinn 25
 
@@ -36,7 +37,7 @@ vclock clock_source 0 pulse(0 {vdd} 2n 80p 80p 4.0867n 8.3333n)
 rclock clock_source clk_in 50
 
 * digital inputs from kit buffers on a bench supply
-vbench bench 0 {vdd}
+vbench bench 0 pwl(0 0 5n {vdd})
 vlow low 0 0
 vreset reset_source 0 pwl(0 0 30n 0 30.1n {vdd})
 xreset reset_source 0 0 bench bench reset_n sky130_fd_sc_hd__buf_2
@@ -87,7 +88,7 @@ xload_dout_channel dout_channel 0 0 bench bench load_dout_channel sky130_fd_sc_h
 
 * saved nodes only, since the whole converter has about 6,000 devices
 .save v(xdut.clk) v(xdut.xanalog.track_a) v(xdut.xanalog.strobe_a) v(xdut.xanalog.xchannel_a.xcomparator.latch_p) v(xdut.xanalog.xchannel_a.xcomparator.latch_n) v(xdut.xanalog.xchannel_a.top_p) v(xdut.xanalog.xchannel_a.top_n) v(xdut.xanalog.track_b) v(xdut.xanalog.strobe_b) v(xdut.xanalog.xchannel_b.xcomparator.latch_p) v(xdut.xanalog.xchannel_b.xcomparator.latch_n) v(xdut.xanalog.xchannel_b.top_p) v(xdut.xanalog.xchannel_b.top_n)
-.tran 50p 318n
+.tran 100p 318n uic
 
 .control
 run

@@ -6,19 +6,20 @@ Waitwin whole converter at 8 levels a channel, logic as kit transistors
 * vref sets 1.6 Vpp full scale at gain code 32 with C_dac/C_T of 0.90
 .param vref=0.89
 
-* supply, 0.5 ohm and 1 nH
-vsupply supply_source 0 {vdd}
+* supply, 0.5 ohm and 1 nH, ramped from 0 V over 5 ns
+vsupply supply_source 0 pwl(0 0 5n {vdd})
 rsupply supply_source supply_wire 0.5
 lsupply supply_wire vdd 1n
 
-* references, 1 ohm and 0.5 nH each
-vvrefp_source vrefp_source 0 {0.9+vref/2}
+* references, 1 ohm and 0.5 nH each, ramped with the supply
+* every node starts at 0 V with no operating point, so the first code of each channel shows start-up
+vvrefp_source vrefp_source 0 pwl(0 0 5n {0.9+vref/2})
 rvrefp vrefp_source vrefp_wire 1
 lvrefp vrefp_wire vrefp 0.5n
-vvrefn_source vrefn_source 0 {0.9-vref/2}
+vvrefn_source vrefn_source 0 pwl(0 0 5n {0.9-vref/2})
 rvrefn vrefn_source vrefn_wire 1
 lvrefn vrefn_wire vrefn 0.5n
-vvcm_source vcm_source 0 0.9
+vvcm_source vcm_source 0 pwl(0 0 5n 0.9)
 rvcm vcm_source vcm_wire 1
 lvcm vcm_wire vcm 0.5n
 
@@ -27,13 +28,13 @@ lvcm vcm_wire vcm 0.5n
 * levels in LSB: a -433.9 -300.4 -153.1 -79.9 107.0 188.8 263.9 428.5, b -464.4 -272.6 -112.8 -16.6 91.7 196.3 381.2 460.2
 * no spacing is a power-of-two number of LSB, and every bit of both channels takes both values
 vinput_p input_p 0 pwl(
-+ 0n 0.90000 50n 0.90000 52n 1.19781 100n 1.19781 102n 0.83758 150n 0.83758 152n 0.68703
++ 0n 0 5n 0.90000 50n 0.90000 52n 1.19781 100n 1.19781 102n 0.83758 150n 0.83758 152n 0.68703
 + 200n 0.68703 202n 1.23476 250n 1.23476 252n 0.97164 300n 0.97164 302n 0.56102 350n 0.56102
 + 352n 0.53719 400n 0.53719 402n 1.04750 450n 1.04750 452n 1.25953 500n 1.25953 502n 0.78039
 + 550n 0.78039 552n 0.81188 600n 0.81188 602n 1.10617 650n 1.10617 652n 1.05336 700n 1.05336
 + 702n 0.66531 750n 0.66531 752n 0.88703 800n 0.88703 802n 0.98359 850n 0.98359)
 vinput_n input_n 0 pwl(
-+ 0n 0.90000 50n 0.90000 52n 0.60219 100n 0.60219 102n 0.96242 150n 0.96242 152n 1.11297
++ 0n 0 5n 0.90000 50n 0.90000 52n 0.60219 100n 0.60219 102n 0.96242 150n 0.96242 152n 1.11297
 + 200n 1.11297 202n 0.56524 250n 0.56524 252n 0.82836 300n 0.82836 302n 1.23899 350n 1.23899
 + 352n 1.26281 400n 1.26281 402n 0.75250 450n 0.75250 452n 0.54047 500n 0.54047 502n 1.01961
 + 550n 1.01961 552n 0.98813 600n 0.98813 602n 0.69383 650n 0.69383 652n 0.74664 700n 0.74664
@@ -46,7 +47,7 @@ vclock clock_source 0 pulse(0 {vdd} 2n 80p 80p 4.0867n 8.3333n)
 rclock clock_source clk_in 50
 
 * digital inputs from kit buffers on a bench supply
-vbench bench 0 {vdd}
+vbench bench 0 pwl(0 0 5n {vdd})
 vlow low 0 0
 vreset reset_source 0 pwl(0 0 30n 0 30.1n {vdd})
 xreset reset_source 0 0 bench bench reset_n sky130_fd_sc_hd__buf_2
@@ -98,7 +99,7 @@ xload_dout_channel dout_channel 0 0 bench bench load_dout_channel sky130_fd_sc_h
 * saved nodes only, since the whole converter has about 6,000 devices
 .save v(xdut.xanalog.track_a) v(xdut.xanalog.track_b) v(input_p) v(input_n) v(dout_9) v(dout_8) v(dout_7) v(dout_6) v(dout_5) v(dout_4) v(dout_3) v(dout_2) v(dout_1) v(dout_0) v(dout_valid) v(dout_channel)
 .save i(vsupply) i(vvrefp_source) i(vvrefn_source) i(vvcm_source)
-.tran 200p 925n
+.tran 200p 925n uic
 
 * power over seven conversions of each channel
 .meas tran supply_current avg i(vsupply) from=127n to=827n

@@ -105,3 +105,60 @@ schematic, unless a row says otherwise.
      - A drawn array judged only in a configuration of kind models runs no DRC or LVS.
      - The array gets its own configuration of kind analog once drawn.
      - The array is not drawn yet; layout_cdac_array stands in signoff/pending.
+
+The first cut was reviewed in the same way. Its findings follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 28 30
+
+   * - Row
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R15
+     - fatal
+     - Every gain-trim vcm leg was one 1 um lvt gate (about 11 kohm at ss), so A at gain code 31
+       and B at 32 gave -50.2 ps of skew at ss, 1.7 V, 0 C.
+     - gain_trim_switch's vcm leg scales with its capacitor, one dac_switch leg set per 148 fF
+       (gain_trim_switch to gain_trim_switch_32).
+     - skew_trimmed row (the skew bench at A codes 13, 31 and 51 against B at 32, every
+       corner). The extracted array's trim coupling still moves the instant by up to 9 ps
+       (doc/failures/trim_bus_coupling.rst), so the row stands in signoff/pending.
+   * - R16
+     - serious
+     - The same leg left 3 LSB of tail on the top plate 4.17 ns after the MSB step at ss, 0 C,
+       the likely cause of the unmet conversion_time and of the 0.556 % gain residual at ss,
+       85 C.
+     - As R15.
+     - conversion_time row on the extracted array; gain_residual row.
+   * - R17
+     - serious
+     - The skew bench ramped for 1.5 ns after a 0.67 ns step, so it could not see a tracking
+       pole slower than about 0.5 ns.
+     - Each channel samples a steady 0.08 V/ns ramp that runs through its whole 12.5 ns of
+       tracking, once rising and once falling, so the channel's delay is free of its
+       charge-injection offset.
+     - skew and skew_trimmed rows.
+   * - R18
+     - serious
+     - At ff, 1.9 V, vin 1.5 V the bootstrap switch's xoff_cascode saw 2.33 V at turn-off, and
+       cap_bottom swung to -0.55 V at track start.
+     - See doc/failures/bootstrap_switch_stress.rst.
+     - device_stress_terminal and device_stress_junction rows (benches/device_stress.sp).
+   * - R19
+     - serious
+     - The sign-off run took 75 minutes on 8 cores, and a trim run needed about 25 CPU
+       minutes against 2.
+     - Kit devices sized by subcircuit parameters cost ngspice a copy of their model cards each,
+       so the scaled switches are written out size by size. The trim search runs in one
+       ngspice session. The converter bench runs 8 levels a channel, and the skew deck holds
+       the sampling network alone.
+     - The CPU table in doc/cpu.rst, from the closing sign-off run.
+   * - R20
+     - minor
+     - The kit's quasi-static model gives the 0.4 nF reference bank about 1 mohm of series
+       resistance against about 0.1 ohm by hand.
+     - reference_decap carries 0.12 ohm in series with the bank, so every bench has it.
+     - conversion_time and converter rows.

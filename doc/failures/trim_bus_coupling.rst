@@ -1,0 +1,51 @@
+Coupling between the trim capacitors' bottom plates
+===================================================
+
+The skew_trimmed row runs the skew bench without mismatch with channel A at other gain codes.
+On the extracted array at tt (``signoff sim signoff/waitwin.toml skew --corner tt --samples 0
+--at gain_code_a=...``) channel A's delay did not follow its selected capacitance. On the
+schematic array (the same runs with ``--schematic``) it does.
+
+.. list-table:: Channel A's delay at tt, B at code 32
+   :header-rows: 1
+
+   * - Gain code of A
+     - Extracted array
+     - Schematic array
+   * - 0
+     - -19.9 ps
+     - 4.7 ps
+   * - 1
+     - -22.0 ps
+     -
+   * - 16
+     - -29.8 ps
+     - 0.9 ps
+   * - 32
+     - -25.8 ps
+     - -2.8 ps
+   * - 63
+     - -27.3 ps
+     -
+
+On the schematic every selected unit adds 5.45 fF to C_T and so 0.235 ps to the tracking lag,
+which is the expected (Ron + 25 ohm) C_T term. On the extracted array bit 0 alone moved the
+instant by 2.1 ps and bit 4 by 9.9 ps, more than bit 5 (5.9 ps). The same runs at reltol = 1e-4
+and 2e-5 gave the same shifts within 0.1 ps, so they are not numerical.
+
+The cause is in the drawn array. ``signoff extract signoff/cdac_array.toml`` shows large
+capacitance between the bottom plates of different trim bits: 27.4 fF between gain bits 3 and 4,
+17.9 fF between gain bits 0 and 1 (bit 0 itself is 5.45 fF), 14.8 fF between gain bits 4 and 5,
+14.5 fF between gain bit 5 and offset bit 0, and 2.6 fF from bit 8's bottom plate to gain bit 4.
+An unselected gain capacitor's bottom plate is tied to its top plate and a selected one sits at
+vcm, so each such capacitance joins or leaves C_T as the code changes. The gain-trim step is then
+not binary, and an offset-trim step couples into the top plate through an unselected gain bit.
+The trim buses run side by side on met2 at 0.3 um spacing over the array's height, and in the
+mixed trim rows up to five met1 tracks of different bits run 0.14 um apart.
+
+Widening the trim buses' spacing to 3 um cut the bus terms (gain bits 4 and 5 to 5.0 fF, gain
+bit 5 and offset bit 0 to 4.6 fF) but left 22 fF between gain bits 3 and 4 and 11 fF between
+gain bits 0 and 1 from the tracks, and made the array 40 % wider, so it was not kept. The trim
+routing needs its own row per bit or a vss shield between the tracks and buses of different trim
+bits. Until then skew_trimmed stands in signoff/pending, and the trim rows are judged on the
+array as drawn.
