@@ -44,11 +44,11 @@ set num_threads=1
 * is handed them and cannot read them back once changed
 let corner_a = 0
 let corner_b = 0
-let low_a = -40e-3
-let high_a = 40e-3
-let low_b = -40e-3
-let high_b = 40e-3
-let steps = 13
+let low_a = -20e-3
+let high_a = 20e-3
+let low_b = -20e-3
+let high_b = 20e-3
+let steps = 12
 let missed = 0
 let condition = 0
 
@@ -108,15 +108,15 @@ while condition < 2
     let missed = 1
   end
 
-  * then 27 C and 1.8 V, in a bracket of 2.5 mV either side of the corner's offsets
+  * then 27 C and 1.8 V, in a bracket of 1.25 mV either side of the corner's offsets
   if condition eq 0
     let corner_a = (low_a + high_a) / 2
     let corner_b = (low_b + high_b) / 2
-    let low_a = corner_a - 2.5e-3
-    let high_a = corner_a + 2.5e-3
-    let low_b = corner_b - 2.5e-3
-    let high_b = corner_b + 2.5e-3
-    let steps = 9
+    let low_a = corner_a - 1.25e-3
+    let high_a = corner_a + 1.25e-3
+    let low_b = corner_b - 1.25e-3
+    let high_b = corner_b + 1.25e-3
+    let steps = 8
     option temp=27
     alter vsupply dc = 1.8
   end

@@ -2,39 +2,43 @@
 .subckt comparator inp inn strobe outp outn vdd vss
 
 * input pair
-* 8 um x 0.15: outp settles 0.49 ns after strobe for 0.39 mV (0.25 LSB) at ss, 1.7 V, 0 C
-* (scratch deck with a two-inverter strobe), inside the 1.5 ns decision budget
-xinput_p first_p inp tail vss sky130_fd_pr__nfet_01v8 l=0.15 w=8
+* 8 um x 0.5: at l = 0.15 the kit's threshold shift reaches the drain current with a share of
+* 0.94 at 27 C and 0.99 at 85 C, at l = 0.5 within 0.3 % over 0 to 85 C; 4 um2 gives 1.9 mV of
+* threshold sigma and about 40 fF on each top plate
+xinput_p first_p inp tail vss sky130_fd_pr__nfet_01v8 l=0.5 w=8
 + ad=2.32 as=2.32 pd=16.58 ps=16.58
-xinput_n first_n inn tail vss sky130_fd_pr__nfet_01v8 l=0.15 w=8
+xinput_n first_n inn tail vss sky130_fd_pr__nfet_01v8 l=0.5 w=8
 + ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * tail
-* 6 um, three quarters of one input device, so the tail falls fast on strobe
-xtail tail strobe vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=6
-+ ad=1.74 as=1.74 pd=12.58 ps=12.58
+* 2 um x 0.5 limits the pair's current, so the pair integrates near weak inversion and the latch
+* devices' share of the offset falls to about 0.06; 1.23 ns for 0.39 mV at ss, 1.7 V
+xtail tail strobe vss vss sky130_fd_pr__nfet_01v8 l=0.5 w=2
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * cross-coupled latch
-* 3 um nmos and 3 um pmos, a third of the input pair, keep the regeneration nodes light
-xlatch_np latch_p latch_n first_p vss sky130_fd_pr__nfet_01v8 l=0.15 w=3
+* nmos 3 um x 0.25 for 5.4 mV of threshold sigma; pmos 2 um x 0.3, because at l = 0.15 its
+* leakage doubled its share of the offset from 27 to 85 C at ff; both kept small, because every
+* latch node's charge is drawn from vdd each decision
+xlatch_np latch_p latch_n first_p vss sky130_fd_pr__nfet_01v8 l=0.25 w=3
 + ad=0.87 as=0.87 pd=6.58 ps=6.58
-xlatch_nn latch_n latch_p first_n vss sky130_fd_pr__nfet_01v8 l=0.15 w=3
+xlatch_nn latch_n latch_p first_n vss sky130_fd_pr__nfet_01v8 l=0.25 w=3
 + ad=0.87 as=0.87 pd=6.58 ps=6.58
-xlatch_pp latch_p latch_n vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=3
-+ ad=0.87 as=0.87 pd=6.58 ps=6.58
-xlatch_pn latch_n latch_p vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=3
-+ ad=0.87 as=0.87 pd=6.58 ps=6.58
+xlatch_pp latch_p latch_n vdd vdd sky130_fd_pr__pfet_01v8 l=0.3 w=2
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+xlatch_pn latch_n latch_p vdd vdd sky130_fd_pr__pfet_01v8 l=0.3 w=2
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * precharge to vdd while strobe is low
-* 1 um on the first-stage nodes, 2 um on the outputs: reset within the 4.17 ns low half
+* 1 um each: every node is back at vdd well inside the 4.17 ns low half
 xreset_fp first_p strobe vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 xreset_fn first_n strobe vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-xreset_lp latch_p strobe vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58
-xreset_ln latch_n strobe vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58
+xreset_lp latch_p strobe vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xreset_ln latch_n strobe vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * latch buffers
 * the latch nodes see these equal inverters only, so the set-reset state never loads one side more
@@ -50,23 +54,24 @@ xbuffer_n_p set_n latch_n vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1
 
 * set-reset latch, nor
 * set_p high means inp won, so it sets outp
-* 1 um devices: the load is one logic flop input and its wire
-xnor_p_na outp set_n vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1
+* 0.5 um nmos and 1 um pmos: the load is one logic flop input and its wire, and a flip of both
+* outputs each decision is a quarter of the comparator's power
+xnor_p_na outp set_n vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.5
++ ad=0.145 as=0.145 pd=1.58 ps=1.58
+xnor_p_nb outp outn vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.5
++ ad=0.145 as=0.145 pd=1.58 ps=1.58
+xnor_p_pa nor_p_mid set_n vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-xnor_p_nb outp outn vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1
+xnor_p_pb outp outn nor_p_mid vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-xnor_p_pa nor_p_mid set_n vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnor_p_pb outp outn nor_p_mid vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnor_n_na outn set_p vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1
+xnor_n_na outn set_p vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.5
++ ad=0.145 as=0.145 pd=1.58 ps=1.58
+xnor_n_nb outn outp vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.5
++ ad=0.145 as=0.145 pd=1.58 ps=1.58
+xnor_n_pa nor_n_mid set_p vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-xnor_n_nb outn outp vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1
+xnor_n_pb outn outp nor_n_mid vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-xnor_n_pa nor_n_mid set_p vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnor_n_pb outn outp nor_n_mid vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * wire estimates
 cwire_lp latch_p vss 2f
