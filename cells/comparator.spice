@@ -2,17 +2,17 @@
 .subckt comparator inp inn strobe outp outn vdd vss
 
 * input pair
-* 8 um x 0.5: at l = 0.15 the kit's threshold shift reaches the drain current with a share of
-* 0.94 at 27 C and 0.99 at 85 C, at l = 0.5 within 0.3 % over 0 to 85 C; 4 um2 gives 1.9 mV of
-* threshold sigma and about 40 fF on each top plate
+* 8 um x 0.5: at l = 0.15 the kit's threshold shift moves the current by 0.92 to 0.94 of an equal
+* gate shift at 27 C and by 0.97 to 0.99 at 85 C, at l = 0.5 by the same amount within 0.3 %;
+* 1.9 mV threshold sigma, 9 to 32 fF on each top plate
 xinput_p first_p inp tail vss sky130_fd_pr__nfet_01v8 l=0.5 w=8
 + ad=2.32 as=2.32 pd=16.58 ps=16.58
 xinput_n first_n inn tail vss sky130_fd_pr__nfet_01v8 l=0.5 w=8
 + ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * tail
-* 2 um x 0.5 limits the pair's current, so the pair integrates near weak inversion and the latch
-* devices' share of the offset falls to about 0.06; 1.23 ns for 0.39 mV at ss, 1.7 V
+* 2 um x 0.5 starves the pair to a gm/id of about 12, which halves the latch devices' share of the
+* offset; 0.39 mV decides in 1.39 ns at ss, 1.7 V, 0 and 85 C
 xtail tail strobe vss vss sky130_fd_pr__nfet_01v8 l=0.5 w=2
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
 
