@@ -73,9 +73,9 @@ schematic, unless a row says otherwise.
      - The trim bench shifts the threshold of one input device of channel A's comparator and adds
        MIM capacitance on A's top plates.
      - offset_residual and gain_residual rows. The comparator_drift row (30 samples at each
-       corner, schematic, `signoff sim`) gives 0.018 and 0.21 mV at tt and ss but 1.57 mV at ff,
-       85 C, where the input pair dominates, so it stands in signoff/pending. The trim_mismatch
-       row is not built yet.
+       corner at 0 and 85 C, schematic, `signoff sim`) gives 0.249 mV at tt but 0.450 mV at ss,
+       85 C and 0.309 mV at ff, 0 C with the 0.5 um input pair, where the latch nmos dominate,
+       so it stands in signoff/pending. The trim_mismatch row is not built yet.
    * - R10
      - serious
      - A model with identical channels shows no interleave spur.

@@ -36,7 +36,7 @@ schematic with estimated wire loads. Nothing is extracted yet.
 | SNDR, model agreement, interleave spur | | not measured: the model is not built | |
 | bootstrap switch stress: largest gate, source or drain difference of any device, inputs 0.3 to 1.5 V | 1.95 V | unmet: 2.52 to 2.58, 2.56 to 2.59, 2.49 to 2.55 V | device_stress, tt, ss, ff at 0 and 85 C, `signoff sim` on commit d0bc3aa |
 | bootstrap switch stress: largest junction forward bias | 0.3 V | unmet: 0.58 to 0.59, 0.56 to 0.57, 0.61 V | the same runs |
-| comparator offset drift between two comparators from 27 C and 1.8 V, 3 sigma of 30 samples | ±0.3 mV | 0.018, 0.21 mV; unmet at ff: 1.57 mV | comparator_drift, tt, ss, ff, `signoff sim` on commit fdbc842 |
+| comparator offset drift between two comparators from 27 C and 1.8 V to the corner at 0 and 85 C, 3 sigma of 30 samples | ±0.3 mV | 0.249 mV; unmet: 0.450 mV at ss, 85 C and 0.309 mV at ff, 0 C | comparator_drift, tt, ss, ff, `signoff sim` on commit 94ee8e7 |
 
 The trim figures come from runs of benches/trim.py made by hand before the comparator's
 set-reset latch was buffered, because a trim run needs about 25 CPU minutes and sign-off gives
