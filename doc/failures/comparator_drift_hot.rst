@@ -183,5 +183,13 @@ operating point, over a bandwidth of one over twice the time from strobe to rege
 The remaining drift comes from the latch nmos. Meeting 0.3 mV at ss, 85 C needs about three
 times their present area, which the table shows costs more power than the 30 uW a comparator
 and more decision time than 1.5 ns. The next step is a dynamic preamplifier ahead of the latch
-whose gain holds over temperature and supply, for example one whose integration ends on a tail
-capacitor, so the row stands in signoff/pending.
+whose gain holds over temperature and supply, and the row stands in signoff/pending until then.
+
+A preamplifier whose integration ends when its tail capacitor charges is the likely candidate.
+A scratch deck of such a stage alone (8 um x 0.5 pair, 200 fF tail capacitor reset to vss,
+30 fF on each output, ideal strobe, schematic) gave a gain of 5.4 at ss, 1.8 V, 27 C, 0.8 ns
+after the strobe. It moved by -4.8 % at 85 C and +1.4 % at 0 C, both at 1.7 V, and at ff by
+-3.5 % and +2.4 % at 1.9 V, against +20 % and -12 % for the latch nmos share above. Its outputs
+fall by about 0.6 V before the strobe ends, which costs about 8 uW at 120 MHz with 30 fF on
+each, so the latch after it must be smaller than the present one. The decision time of both
+stages together is not known yet.
