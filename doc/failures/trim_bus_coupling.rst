@@ -45,7 +45,44 @@ mixed trim rows up to five met1 tracks of different bits run 0.14 um apart.
 
 Widening the trim buses' spacing to 3 um cut the bus terms (gain bits 4 and 5 to 5.0 fF, gain
 bit 5 and offset bit 0 to 4.6 fF) but left 22 fF between gain bits 3 and 4 and 11 fF between
-gain bits 0 and 1 from the tracks, and made the array 40 % wider, so it was not kept. The trim
-routing needs its own row per bit or a vss shield between the tracks and buses of different trim
-bits. Until then skew_trimmed stands in signoff/pending, and the trim rows are judged on the
-array as drawn.
+gain bits 0 and 1 from the tracks, and made the array 40 % wider, so it was not kept.
+
+A shielded trim routing was then drawn and measured. Every trim
+track lies between two met1 vss shields in a band outside its row, with the bits of a row placed
+in blocks so that no stub crosses another bit's track. A met3 vss fence runs between rows of
+different groups, a vss line runs between every two trim buses, and the binary buses pass over
+the lower trim tracks on met3 above a met2 vss plane. The array grew from 166.8 x 165.9 um to
+173.3 x 175.9 um (10 % more area). On the extracted array of commit d9fb3ed the couplings above
+fell as listed below, and no pair of trim bits couples by more than 0.30 fF.
+
+.. list-table:: Bottom-plate coupling of the p side, fF (extracted)
+   :header-rows: 1
+
+   * - Pair
+     - Before
+     - After
+   * - gain bits 3 and 4
+     - 27.4
+     - 0.28
+   * - gain bits 0 and 1
+     - 17.9
+     - 0.13
+   * - gain bits 4 and 5
+     - 14.8
+     - 0.30
+   * - gain bit 5 and offset bit 0
+     - 14.5
+     - 0.06
+   * - bit 8 and gain bit 4
+     - 2.6
+     - 0.09
+   * - dummy_p and offset bit 5
+     - 7.0
+     - 0.11
+
+The couplings were gone, but the skew bench on the shielded array followed the selected
+capacitance even less. The shields raised each gain bit's load to vss, and that load moves the
+sampling instant when the bit is unselected. The note "Load of the unselected gain-trim plates"
+has the figures. The shielded routing was not kept, because it moved channel A's instant by
+50 ps over the gain codes against about 15 ps for the routing as drawn, and skew_trimmed stands
+in signoff/pending.
