@@ -52,7 +52,7 @@ track lies between two met1 vss shields in a band outside its row, with the bits
 in blocks so that no stub crosses another bit's track. A met3 vss fence runs between rows of
 different groups, a vss line runs between every two trim buses, and the binary buses pass over
 the lower trim tracks on met3 above a met2 vss plane. The array grew from 166.8 x 165.9 um to
-173.3 x 175.9 um (10 % more area). On the extracted array of commit d9fb3ed the couplings above
+173.3 x 175.9 um (10 % more area). On the extracted shielded array the couplings above
 fell as listed below, and no pair of trim bits couples by more than 0.30 fF.
 
 .. list-table:: Bottom-plate coupling of the p side, fF (extracted)

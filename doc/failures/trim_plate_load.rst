@@ -2,7 +2,7 @@ Load of the unselected gain-trim plates
 =======================================
 
 After the trim routing was shielded (see "Coupling between the trim capacitors' bottom plates"),
-the skew bench without mismatch was run on the extracted array of commit d9fb3ed at tt
+the skew bench without mismatch was run on the extracted shielded array at tt
 (``signoff sim signoff/waitwin.toml skew --corner tt --samples 0 --at
 gain_code_a=0,16,31,32,63 -j 2``, 189 s of CPU for the five runs). Channel B stays at code 32.
 
@@ -49,7 +49,7 @@ The P term is nearly the same for the earlier routing and the shielded one, and 
      - 0, 1, 16, 32, 63
      - -0.057 ps
      - -0.150 ps
-   * - shielded (commit d9fb3ed)
+   * - shielded
      - 0, 16, 31, 32, 63
      - -0.029 ps
      - -0.146 ps
