@@ -122,7 +122,8 @@ The first cut was reviewed in the same way. Its findings follow.
      - Every gain-trim vcm leg was one 1 um lvt gate (about 11 kohm at ss), so A at gain code 31
        and B at 32 gave -50.2 ps of skew at ss, 1.7 V, 0 C.
      - gain_trim_switch's vcm leg scales with its capacitor, one dac_switch leg set per 148 fF
-       (gain_trim_switch to gain_trim_switch_32).
+       (gain_trim_switch to gain_trim_switch_32), and its top leg is as wide, because it carries
+       the charge of the plate's wiring load.
      - skew_trimmed row (the skew bench at A codes 13, 31 and 51 against B at 32, every
        corner). The extracted array's trim coupling still moves the instant by up to 9 ps
        (doc/failures/trim_bus_coupling.rst), so the row stands in signoff/pending.

@@ -86,3 +86,27 @@ sampling instant when the bit is unselected. The note "Load of the unselected ga
 has the figures. The shielded routing was not kept, because it moved channel A's instant by
 50 ps over the gain codes against about 15 ps for the routing as drawn, and skew_trimmed stands
 in signoff/pending.
+
+The top leg of gain_trim_switch was then widened. It had been left at the 0.42 um minimum because
+an unselected capacitor carries no charge of its own, but it carries the charge of the plate's
+wiring load, and its R C^2 / C_T moves the instant. It is now as wide as the vcm leg and never
+under 2 um (nmos) and 4 um (pmos). On the array as drawn the skew bench at tt without mismatch
+(``signoff sim signoff/waitwin.toml skew --corner tt --samples 0 --at gain_code_a=...``) then
+gave the figures below. The moves that remain follow the trim coupling above, which changes C_T
+with the states of neighbouring bits.
+
+.. list-table:: Skew at tt with B at code 32, extracted array
+   :header-rows: 1
+
+   * - Gain code of A
+     - Top leg at 0.42 um
+     - Top leg widened
+   * - 13
+     - 8.9 ps
+     - 1.1 ps
+   * - 31
+     - 2.1 ps
+     - -2.3 ps
+   * - 51
+     - 7.5 ps
+     - 3.7 ps
