@@ -125,8 +125,8 @@ The first cut was reviewed in the same way. Its findings follow.
        (gain_trim_switch to gain_trim_switch_32), and its top leg is as wide, because it carries
        the charge of the plate's wiring load.
      - skew_trimmed row (the skew bench at A codes 13, 31 and 51 against B at 32, every
-       corner). The extracted array's trim coupling still moves the instant by up to 9 ps
-       (doc/failures/trim_bus_coupling.rst), so the row stands in signoff/pending.
+       corner). The drawn array's coupling between trim plates still moves the instant by up to
+       3.7 ps at tt, as the design-failure note on that coupling records.
    * - R16
      - serious
      - The same leg left 3 LSB of tail on the top plate 4.17 ns after the MSB step at ss, 0 C,
@@ -146,7 +146,7 @@ The first cut was reviewed in the same way. Its findings follow.
      - serious
      - At ff, 1.9 V, vin 1.5 V the bootstrap switch's xoff_cascode saw 2.33 V at turn-off, and
        cap_bottom swung to -0.55 V at track start.
-     - See doc/failures/bootstrap_switch_stress.rst.
+     - See the design-failure note Bootstrap switch terminal voltages.
      - device_stress_terminal and device_stress_junction rows (benches/device_stress.sp).
    * - R19
      - serious
@@ -156,7 +156,7 @@ The first cut was reviewed in the same way. Its findings follow.
        so the scaled switches are written out size by size. The trim search runs in one
        ngspice session. The converter bench runs 8 levels a channel, and the skew deck holds
        the sampling network alone.
-     - The CPU table in doc/cpu.rst, from the closing sign-off run.
+     - The CPU table in the sign-off CPU document, from the closing sign-off run.
    * - R20
      - minor
      - The kit's quasi-static model gives the 0.4 nF reference bank about 1 mohm of series
