@@ -26,20 +26,21 @@ lvcm vcm_wire vcm 0.5n
 
 * differential input through 25 ohm a side
 * each level holds 50 ns around one sample, channel b first at 77 ns, channel a at 127 ns
-* levels in LSB: a 117.9 -360.5 300.5 -14.5 458.7 -254.1 173.7 232.0, b -97.5 402.3 -396.1 22.8 -173.4 289.0 -41.9 -274.9
-* no spacing is a power-of-two number of LSB, and every bit of both channels takes both values
+* levels in LSB: a -228.0 335.1 -20.0 448.6 -438.4 -75.5 65.4 215.2, b -216.3 354.1 -320.3 -372.5 -424.6 284.6 142.5 -72.3
+* no spacing is a power-of-two number of LSB, and every bit of both channels takes both values at
+* least twice for any offset within 6 LSB and gain within 4 %
 vinput_p input_p 0 pwl(
-+ 0n 0 5n 0.90000 50n 0.90000 52n 0.82383 100n 0.82383 102n 0.99211 150n 0.99211 152n 1.21430
-+ 200n 1.21430 202n 0.61836 250n 0.61836 252n 0.59055 300n 0.59055 302n 1.13477 350n 1.13477
-+ 352n 0.91781 400n 0.91781 402n 0.88867 450n 0.88867 452n 0.76453 500n 0.76453 502n 1.25836
-+ 550n 1.25836 552n 1.12578 600n 1.12578 602n 0.70148 650n 0.70148 652n 0.86727 700n 0.86727
-+ 702n 1.03570 750n 1.03570 752n 0.68523 800n 0.68523 802n 1.08125 850n 1.08125)
++ 0n 0 5n 0.90000 50n 0.90000 52n 0.73102 100n 0.73102 102n 0.72188 150n 0.72188 152n 1.17664
++ 200n 1.17664 202n 1.16180 250n 1.16180 252n 0.64977 300n 0.64977 302n 0.88438 350n 0.88438
++ 352n 0.60898 400n 0.60898 402n 1.25047 450n 1.25047 452n 0.56828 500n 0.56828 502n 0.55750
++ 550n 0.55750 552n 1.12234 600n 1.12234 602n 0.84102 650n 0.84102 652n 1.01133 700n 1.01133
++ 702n 0.95109 750n 0.95109 752n 0.84352 800n 0.84352 802n 1.06812 850n 1.06812)
 vinput_n input_n 0 pwl(
-+ 0n 0 5n 0.90000 50n 0.90000 52n 0.97617 100n 0.97617 102n 0.80789 150n 0.80789 152n 0.58570
-+ 200n 0.58570 202n 1.18164 250n 1.18164 252n 1.20945 300n 1.20945 302n 0.66523 350n 0.66523
-+ 352n 0.88219 400n 0.88219 402n 0.91133 450n 0.91133 452n 1.03547 500n 1.03547 502n 0.54164
-+ 550n 0.54164 552n 0.67422 600n 0.67422 602n 1.09852 650n 1.09852 652n 0.93273 700n 0.93273
-+ 702n 0.76430 750n 0.76430 752n 1.11477 800n 1.11477 802n 0.71875 850n 0.71875)
++ 0n 0 5n 0.90000 50n 0.90000 52n 1.06898 100n 1.06898 102n 1.07812 150n 1.07812 152n 0.62336
++ 200n 0.62336 202n 0.63820 250n 0.63820 252n 1.15023 300n 1.15023 302n 0.91563 350n 0.91563
++ 352n 1.19102 400n 1.19102 402n 0.54953 450n 0.54953 452n 1.23172 500n 1.23172 502n 1.24250
++ 550n 1.24250 552n 0.67766 600n 0.67766 602n 0.95898 650n 0.95898 652n 0.78867 700n 0.78867
++ 702n 0.84891 750n 0.84891 752n 0.95648 800n 0.95648 802n 0.73188 850n 0.73188)
 rinput_p input_p vinp 25
 rinput_n input_n vinn 25
 

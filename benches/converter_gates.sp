@@ -25,20 +25,21 @@ lvcm vcm_wire vcm 0.5n
 
 * differential input through 25 ohm a side
 * each level holds 50 ns around one sample, channel b first at 77 ns, channel a at 127 ns
-* levels in LSB: a -433.9 -300.4 -153.1 -79.9 107.0 188.8 263.9 428.5, b -464.4 -272.6 -112.8 -16.6 91.7 196.3 381.2 460.2
-* no spacing is a power-of-two number of LSB, and every bit of both channels takes both values
+* levels in LSB: a 210.4 -207.3 -94.2 -437.4 -285.3 389.0 -385.3 440.4, b 115.1 229.6 -432.4 -250.6 -44.4 -356.0 23.9 437.8
+* no spacing is a power-of-two number of LSB, and every bit of both channels takes both values at
+* least twice for any offset within 6 LSB and gain within 4 %
 vinput_p input_p 0 pwl(
-+ 0n 0 5n 0.90000 50n 0.90000 52n 1.19781 100n 1.19781 102n 0.83758 150n 0.83758 152n 0.68703
-+ 200n 0.68703 202n 1.23476 250n 1.23476 252n 0.97164 300n 0.97164 302n 0.56102 350n 0.56102
-+ 352n 0.53719 400n 0.53719 402n 1.04750 450n 1.04750 452n 1.25953 500n 1.25953 502n 0.78039
-+ 550n 0.78039 552n 0.81188 600n 0.81188 602n 1.10617 650n 1.10617 652n 1.05336 700n 1.05336
-+ 702n 0.66531 750n 0.66531 752n 0.88703 800n 0.88703 802n 0.98359 850n 0.98359)
++ 0n 0 5n 0.90000 50n 0.90000 52n 0.98992 100n 0.98992 102n 1.06438 150n 1.06438 152n 1.07937
++ 200n 1.07937 202n 0.73805 250n 0.73805 252n 0.56219 300n 0.56219 302n 0.82641 350n 0.82641
++ 352n 0.70422 400n 0.70422 402n 0.55828 450n 0.55828 452n 0.86531 500n 0.86531 502n 0.67711
++ 550n 0.67711 552n 0.62187 600n 0.62187 602n 1.20391 650n 1.20391 652n 0.91867 700n 0.91867
++ 702n 0.59898 750n 0.59898 752n 1.24203 800n 1.24203 802n 1.24406 850n 1.24406)
 vinput_n input_n 0 pwl(
-+ 0n 0 5n 0.90000 50n 0.90000 52n 0.60219 100n 0.60219 102n 0.96242 150n 0.96242 152n 1.11297
-+ 200n 1.11297 202n 0.56524 250n 0.56524 252n 0.82836 300n 0.82836 302n 1.23899 350n 1.23899
-+ 352n 1.26281 400n 1.26281 402n 0.75250 450n 0.75250 452n 0.54047 500n 0.54047 502n 1.01961
-+ 550n 1.01961 552n 0.98813 600n 0.98813 602n 0.69383 650n 0.69383 652n 0.74664 700n 0.74664
-+ 702n 1.13468 750n 1.13468 752n 0.91297 800n 0.91297 802n 0.81641 850n 0.81641)
++ 0n 0 5n 0.90000 50n 0.90000 52n 0.81008 100n 0.81008 102n 0.73562 150n 0.73562 152n 0.72063
++ 200n 0.72063 202n 1.06195 250n 1.06195 252n 1.23781 300n 1.23781 302n 0.97359 350n 0.97359
++ 352n 1.09578 400n 1.09578 402n 1.24172 450n 1.24172 452n 0.93469 500n 0.93469 502n 1.12289
++ 550n 1.12289 552n 1.17813 600n 1.17813 602n 0.59609 650n 0.59609 652n 0.88133 700n 0.88133
++ 702n 1.20102 750n 1.20102 752n 0.55797 800n 0.55797 802n 0.55594 850n 0.55594)
 rinput_p input_p vinp 25
 rinput_n input_n vinn 25
 
