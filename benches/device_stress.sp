@@ -54,83 +54,160 @@ xdecap vrefp vrefn vcm vdd 0 reference_decap
 xclock_load clk 0 0 bench bench clock_load sky130_fd_sc_hd__clkbuf_16
 xdecision decision 0 0 bench bench decision_load sky130_fd_sc_hd__buf_1
 
-.save v(vdd) v(vinp) v(vinn) v(top_p) v(top_n) v(track) v(track_b)
-+ v(xswitch_p.gate) v(xswitch_p.gate_mid) v(xswitch_p.cap_top) v(xswitch_p.cap_bottom) v(xswitch_p.pgate)
-+ v(xswitch_n.gate) v(xswitch_n.gate_mid) v(xswitch_n.cap_top) v(xswitch_n.cap_bottom) v(xswitch_n.pgate)
+.save v(xswitch_p.gate) v(vinp) v(top_p) v(track_b) v(xswitch_p.cap_bottom) v(vdd) v(xswitch_p.cap_top)
++ v(xswitch_p.gate_mid) v(xswitch_p.keep) v(xswitch_p.track_local) v(xswitch_p.delay) v(xswitch_p.keep_b) v(xswitch_n.gate)
++ v(vinn) v(top_n) v(xswitch_n.cap_bottom) v(xswitch_n.cap_top) v(xswitch_n.gate_mid) v(xswitch_n.keep)
++ v(xswitch_n.track_local) v(xswitch_n.delay) v(xswitch_n.keep_b)
 .tran 10p 155n 0 10p
 
-* every pair of terminals of every switch device, after the bench's own start
+* every pair of terminals of every 1.8 V device, after the bench's own start
 .meas tran terminal_p_gate_vin max par('abs(v(xswitch_p.gate)-v(vinp))') from=20n
 .meas tran terminal_p_gate_top max par('abs(v(xswitch_p.gate)-v(top_p))') from=20n
 .meas tran terminal_p_top_vin max par('abs(v(top_p)-v(vinp))') from=20n
-.meas tran terminal_p_track_b_vss max par('abs(v(track_b)-0)') from=20n
+.meas tran terminal_p_track_b_vss_high max v(track_b) from=20n
+.meas tran terminal_p_track_b_vss_low min v(track_b) from=20n
+.meas tran terminal_p_track_b_vss param='max(terminal_p_track_b_vss_high,-terminal_p_track_b_vss_low)'
 .meas tran terminal_p_cap_bottom_track_b max par('abs(v(xswitch_p.cap_bottom)-v(track_b))') from=20n
-.meas tran terminal_p_cap_bottom_vss max par('abs(v(xswitch_p.cap_bottom)-0)') from=20n
-.meas tran terminal_p_gate_vdd max par('abs(v(xswitch_p.gate)-v(vdd))') from=20n
-.meas tran terminal_p_cap_top_gate max par('abs(v(xswitch_p.cap_top)-v(xswitch_p.gate))') from=20n
-.meas tran terminal_p_cap_top_vdd max par('abs(v(xswitch_p.cap_top)-v(vdd))') from=20n
-.meas tran terminal_p_gate_mid_vdd max par('abs(v(xswitch_p.gate_mid)-v(vdd))') from=20n
-.meas tran terminal_p_gate_gate_mid max par('abs(v(xswitch_p.gate)-v(xswitch_p.gate_mid))') from=20n
+.meas tran terminal_p_cap_bottom_vss_high max v(xswitch_p.cap_bottom) from=20n
+.meas tran terminal_p_cap_bottom_vss_low min v(xswitch_p.cap_bottom) from=20n
+.meas tran terminal_p_cap_bottom_vss param='max(terminal_p_cap_bottom_vss_high,-terminal_p_cap_bottom_vss_low)'
 .meas tran terminal_p_gate_mid_track_b max par('abs(v(xswitch_p.gate_mid)-v(track_b))') from=20n
-.meas tran terminal_p_gate_mid_vss max par('abs(v(xswitch_p.gate_mid)-0)') from=20n
-.meas tran terminal_p_cap_top_pgate max par('abs(v(xswitch_p.cap_top)-v(xswitch_p.pgate))') from=20n
-.meas tran terminal_p_gate_pgate max par('abs(v(xswitch_p.gate)-v(xswitch_p.pgate))') from=20n
-.meas tran terminal_p_track_vdd max par('abs(v(track)-v(vdd))') from=20n
-.meas tran terminal_p_pgate_track max par('abs(v(xswitch_p.pgate)-v(track))') from=20n
-.meas tran terminal_p_pgate_vdd max par('abs(v(xswitch_p.pgate)-v(vdd))') from=20n
-.meas tran terminal_p_cap_bottom_track max par('abs(v(xswitch_p.cap_bottom)-v(track))') from=20n
-.meas tran terminal_p_cap_bottom_pgate max par('abs(v(xswitch_p.cap_bottom)-v(xswitch_p.pgate))') from=20n
+.meas tran terminal_p_gate_mid_vss_high max v(xswitch_p.gate_mid) from=20n
+.meas tran terminal_p_gate_mid_vss_low min v(xswitch_p.gate_mid) from=20n
+.meas tran terminal_p_gate_mid_vss param='max(terminal_p_gate_mid_vss_high,-terminal_p_gate_mid_vss_low)'
 .meas tran terminal_p_cap_bottom_gate max par('abs(v(xswitch_p.cap_bottom)-v(xswitch_p.gate))') from=20n
 .meas tran terminal_p_cap_bottom_vin max par('abs(v(xswitch_p.cap_bottom)-v(vinp))') from=20n
+.meas tran terminal_p_keep_vss_high max v(xswitch_p.keep) from=20n
+.meas tran terminal_p_keep_vss_low min v(xswitch_p.keep) from=20n
+.meas tran terminal_p_keep_vss param='max(terminal_p_keep_vss_high,-terminal_p_keep_vss_low)'
+.meas tran terminal_p_track_b_track_local max par('abs(v(track_b)-v(xswitch_p.track_local))') from=20n
+.meas tran terminal_p_track_local_vss_high max v(xswitch_p.track_local) from=20n
+.meas tran terminal_p_track_local_vss_low min v(xswitch_p.track_local) from=20n
+.meas tran terminal_p_track_local_vss param='max(terminal_p_track_local_vss_high,-terminal_p_track_local_vss_low)'
+.meas tran terminal_p_track_b_vdd max par('abs(v(track_b)-v(vdd))') from=20n
+.meas tran terminal_p_track_local_vdd max par('abs(v(xswitch_p.track_local)-v(vdd))') from=20n
+.meas tran terminal_p_delay_track_local max par('abs(v(xswitch_p.delay)-v(xswitch_p.track_local))') from=20n
+.meas tran terminal_p_delay_vss_high max v(xswitch_p.delay) from=20n
+.meas tran terminal_p_delay_vss_low min v(xswitch_p.delay) from=20n
+.meas tran terminal_p_delay_vss param='max(terminal_p_delay_vss_high,-terminal_p_delay_vss_low)'
+.meas tran terminal_p_delay_vdd max par('abs(v(xswitch_p.delay)-v(vdd))') from=20n
+.meas tran terminal_p_delay_keep_b max par('abs(v(xswitch_p.delay)-v(xswitch_p.keep_b))') from=20n
+.meas tran terminal_p_keep_b_vss_high max v(xswitch_p.keep_b) from=20n
+.meas tran terminal_p_keep_b_vss_low min v(xswitch_p.keep_b) from=20n
+.meas tran terminal_p_keep_b_vss param='max(terminal_p_keep_b_vss_high,-terminal_p_keep_b_vss_low)'
+.meas tran terminal_p_keep_b_vdd max par('abs(v(xswitch_p.keep_b)-v(vdd))') from=20n
+.meas tran terminal_p_keep_keep_b max par('abs(v(xswitch_p.keep)-v(xswitch_p.keep_b))') from=20n
+.meas tran terminal_p_keep_vdd max par('abs(v(xswitch_p.keep)-v(vdd))') from=20n
 .meas tran terminal_n_gate_vin max par('abs(v(xswitch_n.gate)-v(vinn))') from=20n
 .meas tran terminal_n_gate_top max par('abs(v(xswitch_n.gate)-v(top_n))') from=20n
 .meas tran terminal_n_top_vin max par('abs(v(top_n)-v(vinn))') from=20n
-.meas tran terminal_n_track_b_vss max par('abs(v(track_b)-0)') from=20n
 .meas tran terminal_n_cap_bottom_track_b max par('abs(v(xswitch_n.cap_bottom)-v(track_b))') from=20n
-.meas tran terminal_n_cap_bottom_vss max par('abs(v(xswitch_n.cap_bottom)-0)') from=20n
-.meas tran terminal_n_gate_vdd max par('abs(v(xswitch_n.gate)-v(vdd))') from=20n
-.meas tran terminal_n_cap_top_gate max par('abs(v(xswitch_n.cap_top)-v(xswitch_n.gate))') from=20n
-.meas tran terminal_n_cap_top_vdd max par('abs(v(xswitch_n.cap_top)-v(vdd))') from=20n
-.meas tran terminal_n_gate_mid_vdd max par('abs(v(xswitch_n.gate_mid)-v(vdd))') from=20n
-.meas tran terminal_n_gate_gate_mid max par('abs(v(xswitch_n.gate)-v(xswitch_n.gate_mid))') from=20n
+.meas tran terminal_n_cap_bottom_vss_high max v(xswitch_n.cap_bottom) from=20n
+.meas tran terminal_n_cap_bottom_vss_low min v(xswitch_n.cap_bottom) from=20n
+.meas tran terminal_n_cap_bottom_vss param='max(terminal_n_cap_bottom_vss_high,-terminal_n_cap_bottom_vss_low)'
 .meas tran terminal_n_gate_mid_track_b max par('abs(v(xswitch_n.gate_mid)-v(track_b))') from=20n
-.meas tran terminal_n_gate_mid_vss max par('abs(v(xswitch_n.gate_mid)-0)') from=20n
-.meas tran terminal_n_cap_top_pgate max par('abs(v(xswitch_n.cap_top)-v(xswitch_n.pgate))') from=20n
-.meas tran terminal_n_gate_pgate max par('abs(v(xswitch_n.gate)-v(xswitch_n.pgate))') from=20n
-.meas tran terminal_n_track_vdd max par('abs(v(track)-v(vdd))') from=20n
-.meas tran terminal_n_pgate_track max par('abs(v(xswitch_n.pgate)-v(track))') from=20n
-.meas tran terminal_n_pgate_vdd max par('abs(v(xswitch_n.pgate)-v(vdd))') from=20n
-.meas tran terminal_n_cap_bottom_track max par('abs(v(xswitch_n.cap_bottom)-v(track))') from=20n
-.meas tran terminal_n_cap_bottom_pgate max par('abs(v(xswitch_n.cap_bottom)-v(xswitch_n.pgate))') from=20n
+.meas tran terminal_n_gate_mid_vss_high max v(xswitch_n.gate_mid) from=20n
+.meas tran terminal_n_gate_mid_vss_low min v(xswitch_n.gate_mid) from=20n
+.meas tran terminal_n_gate_mid_vss param='max(terminal_n_gate_mid_vss_high,-terminal_n_gate_mid_vss_low)'
 .meas tran terminal_n_cap_bottom_gate max par('abs(v(xswitch_n.cap_bottom)-v(xswitch_n.gate))') from=20n
 .meas tran terminal_n_cap_bottom_vin max par('abs(v(xswitch_n.cap_bottom)-v(vinn))') from=20n
+.meas tran terminal_n_keep_vss_high max v(xswitch_n.keep) from=20n
+.meas tran terminal_n_keep_vss_low min v(xswitch_n.keep) from=20n
+.meas tran terminal_n_keep_vss param='max(terminal_n_keep_vss_high,-terminal_n_keep_vss_low)'
+.meas tran terminal_n_track_b_track_local max par('abs(v(track_b)-v(xswitch_n.track_local))') from=20n
+.meas tran terminal_n_track_local_vss_high max v(xswitch_n.track_local) from=20n
+.meas tran terminal_n_track_local_vss_low min v(xswitch_n.track_local) from=20n
+.meas tran terminal_n_track_local_vss param='max(terminal_n_track_local_vss_high,-terminal_n_track_local_vss_low)'
+.meas tran terminal_n_track_local_vdd max par('abs(v(xswitch_n.track_local)-v(vdd))') from=20n
+.meas tran terminal_n_delay_track_local max par('abs(v(xswitch_n.delay)-v(xswitch_n.track_local))') from=20n
+.meas tran terminal_n_delay_vss_high max v(xswitch_n.delay) from=20n
+.meas tran terminal_n_delay_vss_low min v(xswitch_n.delay) from=20n
+.meas tran terminal_n_delay_vss param='max(terminal_n_delay_vss_high,-terminal_n_delay_vss_low)'
+.meas tran terminal_n_delay_vdd max par('abs(v(xswitch_n.delay)-v(vdd))') from=20n
+.meas tran terminal_n_delay_keep_b max par('abs(v(xswitch_n.delay)-v(xswitch_n.keep_b))') from=20n
+.meas tran terminal_n_keep_b_vss_high max v(xswitch_n.keep_b) from=20n
+.meas tran terminal_n_keep_b_vss_low min v(xswitch_n.keep_b) from=20n
+.meas tran terminal_n_keep_b_vss param='max(terminal_n_keep_b_vss_high,-terminal_n_keep_b_vss_low)'
+.meas tran terminal_n_keep_b_vdd max par('abs(v(xswitch_n.keep_b)-v(vdd))') from=20n
+.meas tran terminal_n_keep_keep_b max par('abs(v(xswitch_n.keep)-v(xswitch_n.keep_b))') from=20n
+.meas tran terminal_n_keep_vdd max par('abs(v(xswitch_n.keep)-v(vdd))') from=20n
+
+* every pair of terminals of every thick-oxide device, judged against 5.0 V, the kit's operating
+* range for the g5v0d10v5 devices (gate and drain within 5.0 V of the source)
+.meas tran thick_terminal_p_gate_vdd max par('abs(v(xswitch_p.gate)-v(vdd))') from=20n
+.meas tran thick_terminal_p_cap_top_gate max par('abs(v(xswitch_p.cap_top)-v(xswitch_p.gate))') from=20n
+.meas tran thick_terminal_p_cap_top_vdd max par('abs(v(xswitch_p.cap_top)-v(vdd))') from=20n
+.meas tran thick_terminal_p_gate_mid_vdd max par('abs(v(xswitch_p.gate_mid)-v(vdd))') from=20n
+.meas tran thick_terminal_p_gate_gate_mid max par('abs(v(xswitch_p.gate)-v(xswitch_p.gate_mid))') from=20n
+.meas tran thick_terminal_p_cap_top_track_b max par('abs(v(xswitch_p.cap_top)-v(track_b))') from=20n
+.meas tran thick_terminal_p_gate_track_b max par('abs(v(xswitch_p.gate)-v(track_b))') from=20n
+.meas tran thick_terminal_p_cap_bottom_keep max par('abs(v(xswitch_p.cap_bottom)-v(xswitch_p.keep))') from=20n
+.meas tran thick_terminal_n_gate_vdd max par('abs(v(xswitch_n.gate)-v(vdd))') from=20n
+.meas tran thick_terminal_n_cap_top_gate max par('abs(v(xswitch_n.cap_top)-v(xswitch_n.gate))') from=20n
+.meas tran thick_terminal_n_cap_top_vdd max par('abs(v(xswitch_n.cap_top)-v(vdd))') from=20n
+.meas tran thick_terminal_n_gate_mid_vdd max par('abs(v(xswitch_n.gate_mid)-v(vdd))') from=20n
+.meas tran thick_terminal_n_gate_gate_mid max par('abs(v(xswitch_n.gate)-v(xswitch_n.gate_mid))') from=20n
+.meas tran thick_terminal_n_cap_top_track_b max par('abs(v(xswitch_n.cap_top)-v(track_b))') from=20n
+.meas tran thick_terminal_n_gate_track_b max par('abs(v(xswitch_n.gate)-v(track_b))') from=20n
+.meas tran thick_terminal_n_cap_bottom_keep max par('abs(v(xswitch_n.cap_bottom)-v(xswitch_n.keep))') from=20n
 
 * every junction, anode first, so forward bias is positive
-.meas tran junction_p_vss_top max par('0-v(top_p)') from=20n
-.meas tran junction_p_vss_vin max par('0-v(vinp)') from=20n
-.meas tran junction_p_vss_cap_bottom max par('0-v(xswitch_p.cap_bottom)') from=20n
-.meas tran junction_p_vss_cap_top max par('0-v(xswitch_p.cap_top)') from=20n
+.meas tran junction_p_vss_top_low min v(top_p) from=20n
+.meas tran junction_p_vss_top param='-junction_p_vss_top_low'
+.meas tran junction_p_vss_vin_low min v(vinp) from=20n
+.meas tran junction_p_vss_vin param='-junction_p_vss_vin_low'
+.meas tran junction_p_vss_cap_bottom_low min v(xswitch_p.cap_bottom) from=20n
+.meas tran junction_p_vss_cap_bottom param='-junction_p_vss_cap_bottom_low'
 .meas tran junction_p_vdd_cap_top max par('v(vdd)-v(xswitch_p.cap_top)') from=20n
-.meas tran junction_p_vss_gate max par('0-v(xswitch_p.gate)') from=20n
-.meas tran junction_p_vss_gate_mid max par('0-v(xswitch_p.gate_mid)') from=20n
+.meas tran junction_p_vss_cap_top_low min v(xswitch_p.cap_top) from=20n
+.meas tran junction_p_vss_cap_top param='-junction_p_vss_cap_top_low'
+.meas tran junction_p_vss_gate_low min v(xswitch_p.gate) from=20n
+.meas tran junction_p_vss_gate param='-junction_p_vss_gate_low'
+.meas tran junction_p_vss_gate_mid_low min v(xswitch_p.gate_mid) from=20n
+.meas tran junction_p_vss_gate_mid param='-junction_p_vss_gate_mid_low'
 .meas tran junction_p_gate_cap_top max par('v(xswitch_p.gate)-v(xswitch_p.cap_top)') from=20n
-.meas tran junction_p_pgate_vdd max par('v(xswitch_p.pgate)-v(vdd)') from=20n
-.meas tran junction_p_vss_vdd max par('0-v(vdd)') from=20n
-.meas tran junction_p_vss_pgate max par('0-v(xswitch_p.pgate)') from=20n
-.meas tran junction_n_vss_top max par('0-v(top_n)') from=20n
-.meas tran junction_n_vss_vin max par('0-v(vinn)') from=20n
-.meas tran junction_n_vss_cap_bottom max par('0-v(xswitch_n.cap_bottom)') from=20n
-.meas tran junction_n_vss_cap_top max par('0-v(xswitch_n.cap_top)') from=20n
+.meas tran junction_p_vss_track_local_low min v(xswitch_p.track_local) from=20n
+.meas tran junction_p_vss_track_local param='-junction_p_vss_track_local_low'
+.meas tran junction_p_track_local_vdd max par('v(xswitch_p.track_local)-v(vdd)') from=20n
+.meas tran junction_p_vss_delay_low min v(xswitch_p.delay) from=20n
+.meas tran junction_p_vss_delay param='-junction_p_vss_delay_low'
+.meas tran junction_p_delay_vdd max par('v(xswitch_p.delay)-v(vdd)') from=20n
+.meas tran junction_p_vss_keep_b_low min v(xswitch_p.keep_b) from=20n
+.meas tran junction_p_vss_keep_b param='-junction_p_vss_keep_b_low'
+.meas tran junction_p_keep_b_vdd max par('v(xswitch_p.keep_b)-v(vdd)') from=20n
+.meas tran junction_p_vss_keep_low min v(xswitch_p.keep) from=20n
+.meas tran junction_p_vss_keep param='-junction_p_vss_keep_low'
+.meas tran junction_p_keep_vdd max par('v(xswitch_p.keep)-v(vdd)') from=20n
+.meas tran junction_n_vss_top_low min v(top_n) from=20n
+.meas tran junction_n_vss_top param='-junction_n_vss_top_low'
+.meas tran junction_n_vss_vin_low min v(vinn) from=20n
+.meas tran junction_n_vss_vin param='-junction_n_vss_vin_low'
+.meas tran junction_n_vss_cap_bottom_low min v(xswitch_n.cap_bottom) from=20n
+.meas tran junction_n_vss_cap_bottom param='-junction_n_vss_cap_bottom_low'
 .meas tran junction_n_vdd_cap_top max par('v(vdd)-v(xswitch_n.cap_top)') from=20n
-.meas tran junction_n_vss_gate max par('0-v(xswitch_n.gate)') from=20n
-.meas tran junction_n_vss_gate_mid max par('0-v(xswitch_n.gate_mid)') from=20n
+.meas tran junction_n_vss_cap_top_low min v(xswitch_n.cap_top) from=20n
+.meas tran junction_n_vss_cap_top param='-junction_n_vss_cap_top_low'
+.meas tran junction_n_vss_gate_low min v(xswitch_n.gate) from=20n
+.meas tran junction_n_vss_gate param='-junction_n_vss_gate_low'
+.meas tran junction_n_vss_gate_mid_low min v(xswitch_n.gate_mid) from=20n
+.meas tran junction_n_vss_gate_mid param='-junction_n_vss_gate_mid_low'
 .meas tran junction_n_gate_cap_top max par('v(xswitch_n.gate)-v(xswitch_n.cap_top)') from=20n
-.meas tran junction_n_pgate_vdd max par('v(xswitch_n.pgate)-v(vdd)') from=20n
-.meas tran junction_n_vss_vdd max par('0-v(vdd)') from=20n
-.meas tran junction_n_vss_pgate max par('0-v(xswitch_n.pgate)') from=20n
+.meas tran junction_n_vss_track_local_low min v(xswitch_n.track_local) from=20n
+.meas tran junction_n_vss_track_local param='-junction_n_vss_track_local_low'
+.meas tran junction_n_track_local_vdd max par('v(xswitch_n.track_local)-v(vdd)') from=20n
+.meas tran junction_n_vss_delay_low min v(xswitch_n.delay) from=20n
+.meas tran junction_n_vss_delay param='-junction_n_vss_delay_low'
+.meas tran junction_n_delay_vdd max par('v(xswitch_n.delay)-v(vdd)') from=20n
+.meas tran junction_n_vss_keep_b_low min v(xswitch_n.keep_b) from=20n
+.meas tran junction_n_vss_keep_b param='-junction_n_vss_keep_b_low'
+.meas tran junction_n_keep_b_vdd max par('v(xswitch_n.keep_b)-v(vdd)') from=20n
+.meas tran junction_n_vss_keep_low min v(xswitch_n.keep) from=20n
+.meas tran junction_n_vss_keep param='-junction_n_vss_keep_low'
+.meas tran junction_n_keep_vdd max par('v(xswitch_n.keep)-v(vdd)') from=20n
 
 * worst of each
-.meas tran max_terminal_v param='max(max(max(max(max(max(terminal_p_gate_vin,terminal_p_gate_top),max(terminal_p_top_vin,terminal_p_track_b_vss)),max(max(terminal_p_cap_bottom_track_b,terminal_p_cap_bottom_vss),max(terminal_p_gate_vdd,terminal_p_cap_top_gate))),max(max(max(terminal_p_cap_top_vdd,terminal_p_gate_mid_vdd),max(terminal_p_gate_gate_mid,terminal_p_gate_mid_track_b)),max(max(terminal_p_gate_mid_vss,terminal_p_cap_top_pgate),max(terminal_p_gate_pgate,terminal_p_track_vdd)))),max(max(max(max(terminal_p_pgate_track,terminal_p_pgate_vdd),max(terminal_p_cap_bottom_track,terminal_p_cap_bottom_pgate)),max(max(terminal_p_cap_bottom_gate,terminal_p_cap_bottom_vin),max(terminal_n_gate_vin,terminal_n_gate_top))),max(max(max(terminal_n_top_vin,terminal_n_track_b_vss),max(terminal_n_cap_bottom_track_b,terminal_n_cap_bottom_vss)),max(max(terminal_n_gate_vdd,terminal_n_cap_top_gate),max(terminal_n_cap_top_vdd,terminal_n_gate_mid_vdd))))),max(max(max(max(terminal_n_gate_gate_mid,terminal_n_gate_mid_track_b),max(terminal_n_gate_mid_vss,terminal_n_cap_top_pgate)),max(max(terminal_n_gate_pgate,terminal_n_track_vdd),max(terminal_n_pgate_track,terminal_n_pgate_vdd))),max(max(terminal_n_cap_bottom_track,terminal_n_cap_bottom_pgate),max(terminal_n_cap_bottom_gate,terminal_n_cap_bottom_vin))))'
-.meas tran max_forward_v param='max(max(max(max(max(junction_p_vss_top,junction_p_vss_vin),max(junction_p_vss_cap_bottom,junction_p_vss_cap_top)),max(max(junction_p_vdd_cap_top,junction_p_vss_gate),max(junction_p_vss_gate_mid,junction_p_gate_cap_top))),max(max(max(junction_p_pgate_vdd,junction_p_vss_vdd),max(junction_p_vss_pgate,junction_n_vss_top)),max(max(junction_n_vss_vin,junction_n_vss_cap_bottom),max(junction_n_vss_cap_top,junction_n_vdd_cap_top)))),max(max(max(junction_n_vss_gate,junction_n_vss_gate_mid),max(junction_n_gate_cap_top,junction_n_pgate_vdd)),max(junction_n_vss_vdd,junction_n_vss_pgate)))'
+.meas tran max_terminal_v param='max(max(max(max(max(max(terminal_p_gate_vin,terminal_p_gate_top),max(terminal_p_top_vin,terminal_p_track_b_vss)),max(max(terminal_p_cap_bottom_track_b,terminal_p_cap_bottom_vss),max(terminal_p_gate_mid_track_b,terminal_p_gate_mid_vss))),max(max(max(terminal_p_cap_bottom_gate,terminal_p_cap_bottom_vin),max(terminal_p_keep_vss,terminal_p_track_b_track_local)),max(max(terminal_p_track_local_vss,terminal_p_track_b_vdd),max(terminal_p_track_local_vdd,terminal_p_delay_track_local)))),max(max(max(max(terminal_p_delay_vss,terminal_p_delay_vdd),max(terminal_p_delay_keep_b,terminal_p_keep_b_vss)),max(max(terminal_p_keep_b_vdd,terminal_p_keep_keep_b),max(terminal_p_keep_vdd,terminal_n_gate_vin))),max(max(max(terminal_n_gate_top,terminal_n_top_vin),max(terminal_n_cap_bottom_track_b,terminal_n_cap_bottom_vss)),max(max(terminal_n_gate_mid_track_b,terminal_n_gate_mid_vss),max(terminal_n_cap_bottom_gate,terminal_n_cap_bottom_vin))))),max(max(max(max(terminal_n_keep_vss,terminal_n_track_b_track_local),max(terminal_n_track_local_vss,terminal_n_track_local_vdd)),max(max(terminal_n_delay_track_local,terminal_n_delay_vss),max(terminal_n_delay_vdd,terminal_n_delay_keep_b))),max(max(terminal_n_keep_b_vss,terminal_n_keep_b_vdd),max(terminal_n_keep_keep_b,terminal_n_keep_vdd))))'
+.meas tran max_thick_terminal_v param='max(max(max(max(thick_terminal_p_gate_vdd,thick_terminal_p_cap_top_gate),max(thick_terminal_p_cap_top_vdd,thick_terminal_p_gate_mid_vdd)),max(max(thick_terminal_p_gate_gate_mid,thick_terminal_p_cap_top_track_b),max(thick_terminal_p_gate_track_b,thick_terminal_p_cap_bottom_keep))),max(max(max(thick_terminal_n_gate_vdd,thick_terminal_n_cap_top_gate),max(thick_terminal_n_cap_top_vdd,thick_terminal_n_gate_mid_vdd)),max(max(thick_terminal_n_gate_gate_mid,thick_terminal_n_cap_top_track_b),max(thick_terminal_n_gate_track_b,thick_terminal_n_cap_bottom_keep))))'
+.meas tran max_forward_v param='max(max(max(max(max(junction_p_vss_top,junction_p_vss_vin),max(junction_p_vss_cap_bottom,junction_p_vdd_cap_top)),max(max(junction_p_vss_cap_top,junction_p_vss_gate),max(junction_p_vss_gate_mid,junction_p_gate_cap_top))),max(max(max(junction_p_vss_track_local,junction_p_track_local_vdd),max(junction_p_vss_delay,junction_p_delay_vdd)),max(max(junction_p_vss_keep_b,junction_p_keep_b_vdd),max(junction_p_vss_keep,junction_p_keep_vdd)))),max(max(max(max(junction_n_vss_top,junction_n_vss_vin),max(junction_n_vss_cap_bottom,junction_n_vdd_cap_top)),max(max(junction_n_vss_cap_top,junction_n_vss_gate),max(junction_n_vss_gate_mid,junction_n_gate_cap_top))),max(max(max(junction_n_vss_track_local,junction_n_track_local_vdd),max(junction_n_vss_delay,junction_n_delay_vdd)),max(max(junction_n_vss_keep_b,junction_n_keep_b_vdd),max(junction_n_vss_keep,junction_n_keep_vdd)))))'
 
 .end
