@@ -4,7 +4,7 @@ Bootstrap switch terminal voltages
 The device_stress bench drives one channel's pair of bootstrap switches from a sample_driver
 through four track and hold cycles at 0.3, 0.9 and 1.5 V. On the schematic
 (`signoff sim signoff/waitwin.toml device_stress --corner tt,ss,ff`, commit d0bc3aa) every
-corner and both temperature ends break the rule that gate, source and drain stay within 1.95 V
+corner and both temperature ends broke the rule that gate, source and drain stay within 1.95 V
 of each other and that no junction is forward biased by more than 0.3 V.
 
 .. list-table::
@@ -56,8 +56,55 @@ gate's charge at turn-off, and an 8 um nmos driven from a copy of the gate holds
 track start. Its best version met both limits at ff at both temperature ends (1.950 V, 0.25 V),
 with the gate crossing the input plus a threshold 20 ps later and 20 to 35 % more slowly, and
 tracking settled as before. It failed at tt, 85 C and ss, 0 C (2.18 and 2.21 V between pgate and
-the gate at the first track start, not investigated further), its gate copy reached 2.02 V at
-ss, 0 C, and a small change of one keeper or of the kick inverter broke it at ff. The cell is unchanged, and
-the device_stress rows stand in signoff/pending. A fix needs a switch with a bootstrapped
-discharge path and its own drive, with margin on each race at every corner, and it goes through
-design review because it moves the sampling edge and the load on track.
+the gate at the first track start), its gate copy reached 2.02 V at ss, 0 C, and a small change
+of one keeper or of the kick inverter broke it at ff.
+
+Fix
+---
+
+The devices that must stand more than vdd are now the kit's thick-oxide g5v0d10v5 at
+L = 0.5 um, judged against their own 5.0 V range in the new row device_stress_thick_terminal.
+These are the cascode, xconnect, xcharge_top and a new keeper on cap_bottom. Three changes of
+order and timing keep every 1.8 V device and every junction inside the rule.
+
+- xconnect takes track_b on its gate. It opens on the driver's own edge at turn-off, and its
+  gate never needs to rise above vdd, so pgate and its three devices are gone.
+- xkeep (32 um, thick) holds cap_bottom at ground through the hold phase and for 0.3 ns (ff)
+  to 0.6 ns (ss) after track_b falls, so the gate's charge comes from a grounded capacitor.
+  The delay is a 140 fF MOS capacitor pulled down by 1.5 um and up by a 0.42/1 um pmos, so
+  the keeper comes back on 3 to 7 ns after turn-off.
+- xcharge_bottom is cut to 0.42/0.5 um. After turn-off cap_bottom then falls slowly enough for
+  xcharge_top (16 um) to hold cap_top at vdd.
+
+No 1.8 V device is driven from track any more, because the driver's track rings 80 mV above vdd
+at ff at every turn-off (see Driver overshoot on the switch's local logic).
+
+The same bench and command at commit 3c9d2a6 (schematic) gives the following, all met.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - max_terminal_v at 0 C, 85 C
+     - max_thick_terminal_v at 0 C, 85 C
+     - max_forward_v at 0 C, 85 C
+   * - tt, 1.8 V
+     - 1.846, 1.838 V
+     - 3.07, 3.06 V
+     - 0.211, 0.200 V
+   * - ss, 1.7 V
+     - 1.766, 1.794 V
+     - 3.01, 3.00 V
+     - 0.185, 0.176 V
+   * - ff, 1.9 V
+     - 1.940, 1.939 V
+     - 3.11, 3.10 V
+     - 0.235, 0.224 V
+
+The largest 1.8 V figure at ff is a logic node of the keeper timing about 40 mV past its rail,
+next to the driver's track_b at 1.93 V on xoff. The largest forward bias is cap_top about
+0.2 V below vdd while the gate draws its charge. The sampling edge (track falling through
+half of vdd to the gate falling below the top plate plus 0.5 V) at ss, 1.7 V, 0 C is 177 to
+185 ps, against 139 to 163 ps before (scratch decks of the device_stress bench, schematic).
+Tracking to 0.25 LSB after the bench's 1.2 V step a side takes 3.7 ns at ss, 0 C, against
+3.2 ns before.
