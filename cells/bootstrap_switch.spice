@@ -20,8 +20,8 @@ xboot cap_top cap_bottom sky130_fd_pr__cap_mim_m3_1 w=29 l=29 mult=1
 
 * hold phase: recharge the capacitor to vdd
 * 0.42/0.5 um is weak on purpose. After turn-off cap_bottom must fall slowly enough for
-* xcharge_top to hold cap_top at vdd, else cap_top drops to the charge-shared 0.85 vdd and
-* forward-biases xcharge_top's vdd junction. xkeep finishes the job later in the hold phase.
+* xcharge_top to refill cap_top, else cap_top drops below vdd by the gate's share of the charge
+* and forward-biases xcharge_top's vdd junction. xkeep finishes the job later in the hold phase.
 xcharge_bottom cap_bottom track_b vss vss sky130_fd_pr__nfet_01v8 l=0.5 w=0.42
 + ad=0.12 as=0.12 pd=1.42 ps=1.42
 * thick: cap_top sits vin + vdd above the gate once the gate is released
@@ -48,7 +48,7 @@ xconnect gate track_b cap_top cap_top sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=12 nf
 + ad=1.74 as=3.48 pd=12.58 ps=25.16
 
 * input to capacitor bottom while tracking
-* 4 um: 1.1 pF follows vin with tau about 0.3 ns
+* 4 um: 1.75 pF follows vin with tau about 0.5 ns
 xfollow cap_bottom gate vin vss sky130_fd_pr__nfet_01v8 l=0.15 w=4
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 

@@ -97,9 +97,10 @@ schematic, unless a row says otherwise.
      - minor
      - The voltage rule counted the switch's gate-to-bulk voltage.
      - Rule restated for gate, source and drain.
-     - device_stress_terminal and device_stress_junction rows at every corner and both
-       temperature ends. The switch misses both (2.49 to 2.59 V, 0.56 to 0.61 V, schematic,
-       `signoff sim`), so they stand in signoff/pending.
+     - device_stress_terminal, device_stress_thick_terminal and device_stress_junction rows at
+       every corner and both temperature ends. The rebuilt switch meets all three (at most
+       1.935 V, 3.23 V against 5.0 V and 0.226 V, schematic, `signoff sim`), as the
+       design-failure note Bootstrap switch terminal voltages records.
    * - R14
      - minor
      - A drawn array judged only in a configuration of kind models runs no DRC or LVS.

@@ -8,7 +8,7 @@ track_b and a delay of track_b, it came on with track_b, after xconnect had alre
 the same edge, and cap_bottom fell to -0.19 V at ff and to -0.20 V at ss before the keeper
 took hold (scratch decks of the device_stress bench, schematic).
 
-The keeper must already hold cap_bottom when xconnect opens, and keep holding until the gate is
-within a few hundred millivolts of cap_top. The keeper's gate is now high through the whole
-hold phase and falls 0.3 ns (ff) to 0.6 ns (ss) after track_b, when the gate has passed about
-1.5 V. cap_bottom then stays within 60 mV of ground at every corner.
+The keeper must already hold cap_bottom when xconnect opens, and keep holding until most of the
+gate's charge has been drawn. The keeper's gate is now high through the whole hold phase and
+falls 0.4 ns (ff) to 0.8 ns (ss) after track_b. cap_bottom then stays within 50 mV of ground at
+ff and within 0.16 V at ss, 0 C.

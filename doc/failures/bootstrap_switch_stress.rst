@@ -69,17 +69,20 @@ order and timing keep every 1.8 V device and every junction inside the rule.
 
 - xconnect takes track_b on its gate. It opens on the driver's own edge at turn-off, and its
   gate never needs to rise above vdd, so pgate and its three devices are gone.
-- xkeep (32 um, thick) holds cap_bottom at ground through the hold phase and for 0.3 ns (ff)
-  to 0.6 ns (ss) after track_b falls, so the gate's charge comes from a grounded capacitor.
-  The delay is a 140 fF MOS capacitor pulled down by 1.5 um and up by a 0.42/1 um pmos, so
-  the keeper comes back on 3 to 7 ns after turn-off.
+- xkeep (32 um, thick) holds cap_bottom at ground through the hold phase and for 0.4 ns (ff)
+  to 0.8 ns (ss) after track_b falls, so the gate's charge comes from a grounded capacitor.
+  The delay is a 200 fF MOS capacitor pulled down by 1.5 um and up by a 0.42/1 um pmos, so
+  the keeper comes back on several nanoseconds after turn-off.
 - xcharge_bottom is cut to 0.42/0.5 um. After turn-off cap_bottom then falls slowly enough for
-  xcharge_top (16 um) to hold cap_top at vdd.
+  xcharge_top to hold cap_top near vdd.
 
-No 1.8 V device is driven from track any more, because the driver's track rings 80 mV above vdd
-at ff at every turn-off (see Driver overshoot on the switch's local logic).
+No 1.8 V device is driven from track any more, because the driver's track rises 80 mV above vdd
+at ff at every turn-off (see Driver overshoot on the switch's local logic). The thick devices
+add about 80 fF to what the gate charges from the capacitor (estimated from the drop in Vgs),
+which alone cut Vgs at ss, 0 C from 1.57 to 1.47 V with the input at 1.5 V. The capacitor is therefore 29 um square
+(about 1.75 pF) and xconnect 12 um, which restores Vgs to 1.55 V.
 
-The same bench and command at commit 3c9d2a6 (schematic) gives the following, all met.
+The same bench and command at commit 109ab85 (schematic) gives the following, all met.
 
 .. list-table::
    :header-rows: 1
@@ -89,22 +92,37 @@ The same bench and command at commit 3c9d2a6 (schematic) gives the following, al
      - max_thick_terminal_v at 0 C, 85 C
      - max_forward_v at 0 C, 85 C
    * - tt, 1.8 V
-     - 1.846, 1.838 V
-     - 3.07, 3.06 V
-     - 0.211, 0.200 V
+     - 1.842, 1.836 V
+     - 3.17, 3.16 V
+     - 0.148, 0.142 V
    * - ss, 1.7 V
-     - 1.766, 1.794 V
-     - 3.01, 3.00 V
-     - 0.185, 0.176 V
+     - 1.839, 1.828 V
+     - 3.10, 3.10 V
+     - 0.218, 0.226 V
    * - ff, 1.9 V
-     - 1.940, 1.939 V
-     - 3.11, 3.10 V
-     - 0.235, 0.224 V
+     - 1.935, 1.933 V
+     - 3.23, 3.23 V
+     - 0.168, 0.159 V
 
-The largest 1.8 V figure at ff is a logic node of the keeper timing about 40 mV past its rail,
-next to the driver's track_b at 1.93 V on xoff. The largest forward bias is cap_top about
-0.2 V below vdd while the gate draws its charge. The sampling edge (track falling through
-half of vdd to the gate falling below the top plate plus 0.5 V) at ss, 1.7 V, 0 C is 177 to
-185 ps, against 139 to 163 ps before (scratch decks of the device_stress bench, schematic).
-Tracking to 0.25 LSB after the bench's 1.2 V step a side takes 3.7 ns at ss, 0 C, against
-3.2 ns before.
+The largest 1.8 V figure at ff is the keeper's gate about 35 mV above vdd, next to the
+driver's own track_b at 1.93 V on xoff. The largest forward bias is at ss, where cap_top sits
+about 0.22 V below vdd and cap_bottom 0.15 V below ground while the gate draws its charge.
+
+The switch samples as before. The following come from scratch decks of the device_stress bench
+(schematic), old switch against new.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure at ss, 1.7 V, 0 C
+     - Before
+     - After
+   * - sampling edge, track through half of vdd to gate below top plate plus 0.5 V
+     - 138 to 163 ps
+     - 172 to 179 ps
+   * - Vgs while tracking, vin 0.3, 0.9, 1.5 V
+     - 1.59, 1.59, 1.57 V
+     - 1.58, 1.57, 1.55 V
+   * - tracking to 0.25 LSB after the bench's 1.2 V step a side
+     - 3.24 ns
+     - 3.67 ns

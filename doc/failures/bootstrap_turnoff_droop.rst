@@ -10,7 +10,7 @@ The gate takes its charge from the capacitor at track start, so the capacitor tr
 about 100 ps, which leaves cap_top at that 0.85 vdd until xcharge_top refills it. xcharge_top
 only conducts once the gate is low, and it cannot supply 1.1 pF at that rate.
 
-xcharge_bottom is now 0.42/0.5 um, so cap_bottom falls over several nanoseconds, and
-xcharge_top is 16 um. cap_top then stays within 0.07 V of vdd after turn-off at ff. The keeper
-that holds cap_bottom at ground in the hold phase comes on 3 to 7 ns after turn-off for the same
-reason.
+xcharge_bottom is now 0.42/0.5 um, so the last part of cap_bottom's fall takes several
+nanoseconds. In the same deck cap_top then stayed within 0.07 V of vdd after turn-off at ff, and
+in the final switch (1.75 pF, 12 um xcharge_top) within 0.17 V. The keeper that holds cap_bottom
+at ground in the hold phase comes on several nanoseconds after turn-off for the same reason.

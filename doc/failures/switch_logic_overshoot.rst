@@ -12,7 +12,7 @@ device_stress bench (scratch decks, schematic).
   the next stage and the long channel of the slow device couple each fast edge into a node that
   the weak device cannot hold.
 
-No 1.8 V device in the switch now takes track. The slow node is a 140 fF MOS capacitor, the
+No 1.8 V device in the switch now takes track. The slow node is a 200 fF MOS capacitor, the
 inverter ahead of it carries 35 fF of its own, and the long-channel device is 0.42/1 um, so
 every local node stays within about 40 mV of its rail. The largest 1.8 V figure at ff is then
-1.94 V.
+1.93 V.

@@ -34,8 +34,9 @@ schematic with estimated wire loads. Nothing is extracted yet.
 | offset residual after trim | ±1.56 mV | 0.035 and 0.096 mV in two runs by hand | trim, tt and ss |
 | gain residual after trim | ±0.15 % | 0.012 and 0.556 % in two runs by hand (unmet) | trim, tt and ss |
 | SNDR, model agreement, interleave spur | | not measured: the model is not built | |
-| bootstrap switch stress: largest gate, source or drain difference of any device, inputs 0.3 to 1.5 V | 1.95 V | unmet: 2.52 to 2.58, 2.56 to 2.59, 2.49 to 2.55 V | device_stress, tt, ss, ff at 0 and 85 C, `signoff sim` on commit d0bc3aa |
-| bootstrap switch stress: largest junction forward bias | 0.3 V | unmet: 0.58 to 0.59, 0.56 to 0.57, 0.61 V | the same runs |
+| bootstrap switch stress: largest gate, source or drain difference of any 1.8 V device, inputs 0.3 to 1.5 V | 1.95 V | 1.836 to 1.842, 1.828 to 1.839, 1.933 to 1.935 V | device_stress, tt, ss, ff at 0 and 85 C, `signoff sim` on commit 109ab85 |
+| bootstrap switch stress: the same for the thick-oxide devices | 5.0 V | 3.16 to 3.17, 3.10, 3.23 V | the same runs |
+| bootstrap switch stress: largest junction forward bias | 0.3 V | 0.142 to 0.148, 0.218 to 0.226, 0.159 to 0.168 V | the same runs |
 | comparator offset drift between two comparators from 27 C and 1.8 V, 3 sigma of 30 samples | ±0.3 mV | 0.018, 0.21 mV; unmet at ff: 1.57 mV | comparator_drift, tt, ss, ff, `signoff sim` on commit fdbc842 |
 
 The trim figures come from runs of benches/trim.py made by hand before the comparator's
