@@ -126,3 +126,8 @@ The switch samples as before. The following come from scratch decks of the devic
    * - tracking to 0.25 LSB after the bench's 1.2 V step a side
      - 3.24 ns
      - 3.67 ns
+
+The skew bench with five mismatch samples (`signoff sim signoff/waitwin.toml skew --corner tt`
+and `--corner ss`, `--samples 5`, schematic) gives a sigma of 0.88 ps at tt and 2.58 ps at ss,
+against 1.35 and 1.88 ps for the old switch with the same seeds. Five samples resolve sigma only
+to about a third of its value, so the 30-sample skew row is the judge.
