@@ -2,14 +2,16 @@ import math
 import os
 import re
 import resource
-import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+from waitwin.ngspice import Session, SimulationError  # noqa: E402
 from waitwin.trim import (GAIN_NOMINAL, GAIN_STEP, OFFSET_STEP_MV, TrimCodes, TrimError,  # noqa: E402
                           TrimPass, first_pass_codes, offset_to_pins, second_pass_codes)
 
@@ -22,7 +24,7 @@ VCM = 0.9
 VREF = 0.89
 FULL_SCALE = 1.6
 CHANNELS = ("a", "b")
-PHASES = ("centre", "upper", "lower")
+PHASES = ("centre", "upper")
 
 # added MIM on every top plate, as a share of C_T (about 5.2 pF at tt)
 TOP_PLATE_CAP = 5.2e-12
@@ -30,13 +32,13 @@ MIM_CAP_PER_UM2 = 2e-15
 MIM_EDGE_UM = 0.15
 BASE_MIM_PCT = 2.0
 
-# input device whose threshold carries the pre-trim offset
 SHIFTED_DEVICE = "@m.xchannel_a.xcomparator.xinput_p.msky130_fd_pr__nfet_01v8[delvto]"
 
 # bisection
 RESOLUTION = 20e-6
-FIRST_CENTRE_WIDTH = 8e-3
-FIRST_SPAN_WIDTH = 4e-3
+FIRST_CENTRE_WIDTH = 2e-3
+MISMATCH_CENTRE_WIDTH = 16e-3
+FIRST_SPAN_WIDTH = 2e-3
 STEP_UNCERTAINTY = 0.1
 MIN_CENTRE_WIDTH = 0.5e-3
 MIN_SPAN_WIDTH = 0.3e-3
@@ -44,25 +46,18 @@ DRIFT_WIDTH = 2e-3
 RETRY_WIDENING = 4
 RETRIES = 2
 
-# channel B's half span at the nominal gain code with the base MIM, as this bench measured
-# it at tt and ss; a design change that moves it costs one widened session
+# channel B's half span at the nominal gain code with the base MIM
 EXPECTED_HALF_SPAN = 0.399
 
-# timing inside a slot
+# slot timing: a slot is two clock cycles, sample on the first rising edge and strobe on the next
+FIRST_SAMPLE = 4
 CONTROL_DELAY = 0.2e-9
-LEVEL_LEAD = 1e-9
-DECISION_DELAY = 0.5e-9
-UPDATE_DELAY = 0.6e-9
+START_LENGTH = 2.5e-9
+UPDATE_DELAY = 1.5e-9
 UPDATE_LENGTH = 2.0e-9
-SELECT_DELAY = 2.8e-9
-CONDITION_HOLD = 0.6e-9
-CONDITION_LEVEL = -0.1
+LEVEL_LEAD = 0.3e-9
 RAMP = 0.1e-9
 STATE_CAP = 1e-12
-
-# KLU stalls on this deck (timestep too small within the first 10 ns), so the sparse solver
-# is taken whatever the project's options say
-SIMULATOR_OPTIONS = "option sparse"
 
 
 class BenchError(TrimError):
@@ -75,7 +70,6 @@ class BracketError(BenchError):
         self.missed = tuple(missed)
 
 
-# stimulus timing
 def rising(cycle):
     return FIRST_RISE + cycle * PERIOD
 
@@ -90,11 +84,10 @@ class Schedule:
 
     @property
     def phase_slots(self):
-        slots = {}
-        slot = 0
+        slots, first = {}, 0
         for phase, count in zip(PHASES, self.steps):
-            slots[phase] = list(range(slot, slot + count))
-            slot += count
+            slots[phase] = list(range(first, first + count))
+            first += count
         return slots
 
     @property
@@ -103,67 +96,45 @@ class Schedule:
 
     @staticmethod
     def sample_cycle(slot):
-        return 2 + 3 * slot
+        return FIRST_SAMPLE + 2 * slot
 
-    def track_window(self, slot):
-        cycle = self.sample_cycle(slot)
-        return falling(cycle - 2), falling(cycle - 1)
-
-    def arm_window(self, slot):
-        cycle = self.sample_cycle(slot)
-        return falling(cycle - 1), falling(cycle)
+    def start_window(self, slot):
+        start = falling(self.sample_cycle(slot) - 1)
+        return start, start + START_LENGTH
 
     def compare_window(self, slot):
         cycle = self.sample_cycle(slot)
         return falling(cycle), falling(cycle + 1)
 
-    def condition_window(self, slot):
-        cycle = self.sample_cycle(slot)
-        return falling(cycle - 2) + SELECT_DELAY, rising(cycle - 1) + CONDITION_HOLD
-
-    def condition_time(self, slot):
-        return falling(self.sample_cycle(slot) - 1) - DECISION_DELAY
+    def update_window(self, slot):
+        start = rising(self.sample_cycle(slot) + 1) + UPDATE_DELAY
+        return start, start + UPDATE_LENGTH
 
     def level_time(self, slot):
         return rising(self.sample_cycle(slot)) - LEVEL_LEAD
 
     def decision_time(self, slot):
-        return falling(self.sample_cycle(slot) + 1) + DECISION_DELAY
-
-    def update_window(self, slot):
-        start = falling(self.sample_cycle(slot) + 1) + UPDATE_DELAY
-        return start, start + UPDATE_LENGTH
+        return self.update_window(slot)[1]
 
     def phase_start(self, phase):
-        return self.track_window(self.phase_slots[phase][0])[0] + SELECT_DELAY
+        return self.update_window(self.phase_slots[phase][0] - 1)[1]
 
     @property
     def stop(self):
-        return self.update_window(self.slot_count - 1)[1] + 0.5e-9
+        return self.decision_time(self.slot_count - 1) + 0.2e-9
 
 
 def steps_for(half_width):
     # the last step leaves the transition within its own size of the estimate
-    return max(1, math.floor(math.log2(half_width / RESOLUTION)) + 1)
+    return max(2, math.floor(math.log2(half_width / RESOLUTION)) + 1)
 
 
-def pwl(points):
-    return "pwl(" + " ".join(f"{time:.12e} {value:.9g}" for time, value in points) + ")"
-
-
-def logic_wave(windows, high):
-    # edges start just after the clock edge, as a flop's would; a corner that nearly
-    # coincides with one of the clock source's makes ngspice cut its step to attoseconds
-    merged = []
-    for start, end in sorted(windows):
-        if merged and start <= merged[-1][1] + 1e-15:
-            merged[-1] = (merged[-1][0], max(end, merged[-1][1]))
-        else:
-            merged.append((start, end))
+# waves, as 0 to 1 and scaled to the bench supply in the deck
+def pulse_wave(windows, delay=CONTROL_DELAY):
     points = [(0.0, 0.0)]
-    for start, end in merged:
-        points += [(start + CONTROL_DELAY, 0.0), (start + CONTROL_DELAY + EDGE, high),
-                   (end + CONTROL_DELAY, high), (end + CONTROL_DELAY + EDGE, 0.0)]
+    for start, end in sorted(windows):
+        points += [(start + delay, 0.0), (start + delay + EDGE, 1.0),
+                   (end + delay, 1.0), (end + delay + EDGE, 0.0)]
     return points
 
 
@@ -175,11 +146,31 @@ def weight_wave(windows, areas):
     return points
 
 
-def select_wave(start, end):
+def select_wave(start, end=None):
     points = [(0.0, 0.0), (start, 0.0), (start + RAMP, 1.0)]
     if end is not None:
         points += [(end, 1.0), (end + RAMP, 0.0)]
     return points
+
+
+def waves(schedule, brackets):
+    slots = range(schedule.slot_count)
+    phase_slots = schedule.phase_slots
+    compare = [schedule.compare_window(slot) for slot in slots]
+    # a warm-up strobe ahead of the first sample sets the comparator's latch
+    warm_up = (falling(FIRST_SAMPLE - 2), falling(FIRST_SAMPLE - 1))
+    result = {
+        "start": pulse_wave([schedule.start_window(slot) for slot in slots]),
+        "compare": pulse_wave([warm_up] + compare),
+        "upper": pulse_wave([schedule.compare_window(slot) for slot in phase_slots["upper"]]),
+        "select_upper": select_wave(schedule.phase_start("upper")),
+    }
+    for channel in CHANNELS:
+        for phase, width in zip(PHASES, brackets[channel].widths):
+            areas = [width / 2 ** (step + 1) for step in range(len(phase_slots[phase]))]
+            windows = [schedule.update_window(slot) for slot in phase_slots[phase]]
+            result[f"weight_{phase}_{channel}"] = weight_wave(windows, areas)
+    return result
 
 
 # trim codes to control levels
@@ -198,6 +189,17 @@ def gain_bits(gain_code):
     return [(int(gain_code) >> bit) & 1 for bit in range(6)]
 
 
+def code_levels(codes):
+    levels = {}
+    for index, channel in enumerate(CHANNELS):
+        raise_bits, lower_bits = offset_bits(codes.offsets[index])
+        for bit in range(6):
+            levels[f"offset_raise_{channel}_{bit}"] = raise_bits[bit]
+            levels[f"offset_lower_{channel}_{bit}"] = lower_bits[bit]
+            levels[f"gain_{channel}_{bit}"] = gain_bits(codes.gains[index])[bit]
+    return levels
+
+
 def mim_side_um(percent):
     area = percent / 100 * TOP_PLATE_CAP / MIM_CAP_PER_UM2
     return math.sqrt(area) - MIM_EDGE_UM
@@ -207,25 +209,24 @@ def mim_side_um(percent):
 @dataclass(frozen=True)
 class Bracket:
     centre: float
-    upper: float
-    lower: float
+    half_span: float
     widths: tuple
 
     def widened(self, factor, phases=PHASES):
         widths = tuple(factor * width if phase in phases else width
                        for phase, width in zip(PHASES, self.widths))
-        return Bracket(self.centre, self.upper, self.lower, widths)
+        return Bracket(self.centre, self.half_span, widths)
 
 
 @dataclass(frozen=True)
 class Transitions:
     centre: float
     upper: float
-    lower: float
 
     @property
     def span(self):
-        return self.upper - self.lower
+        # the MSB moves the transition by half the full scale, from the centre up
+        return 2 * (self.upper - self.centre)
 
     @property
     def offset_mv(self):
@@ -268,12 +269,12 @@ def pair_figures(transitions_a, transitions_b):
     return offset, gain
 
 
-def first_brackets(pre_offset_mv, pre_gain_pct):
-    widths = (FIRST_CENTRE_WIDTH, FIRST_SPAN_WIDTH, FIRST_SPAN_WIDTH)
+def first_brackets(pre_offset_mv, pre_gain_pct, centre_width=FIRST_CENTRE_WIDTH):
+    widths = (centre_width + 0.5 * STEP_UNCERTAINTY * 1e-3 * abs(pre_offset_mv), FIRST_SPAN_WIDTH)
     scale_a = (100 + BASE_MIM_PCT) / (100 + BASE_MIM_PCT + pre_gain_pct)
     return {
-        "a": Bracket(-1e-3 * pre_offset_mv, EXPECTED_HALF_SPAN * scale_a, EXPECTED_HALF_SPAN * scale_a, widths),
-        "b": Bracket(0.0, EXPECTED_HALF_SPAN, EXPECTED_HALF_SPAN, widths),
+        "a": Bracket(-1e-3 * pre_offset_mv, EXPECTED_HALF_SPAN * scale_a, widths),
+        "b": Bracket(0.0, EXPECTED_HALF_SPAN, (centre_width, FIRST_SPAN_WIDTH)),
     }
 
 
@@ -283,57 +284,31 @@ def next_bracket(measured, old_codes, new_codes, channel, drift=0.0):
     ratio = (1 + (old_codes.gains[index] - GAIN_NOMINAL) * GAIN_STEP) / (
         1 + (new_codes.gains[index] - GAIN_NOMINAL) * GAIN_STEP)
     shift = 1e-3 * offset_change * OFFSET_STEP_MV
-    upper = (measured.upper - measured.centre) * ratio
-    lower = (measured.centre - measured.lower) * ratio
+    half_span = measured.span / 2 * ratio
     centre_width = STEP_UNCERTAINTY * abs(shift) + MIN_CENTRE_WIDTH + drift
-    span_width = STEP_UNCERTAINTY * abs(1 - ratio) * upper + MIN_SPAN_WIDTH + drift
-    return Bracket(measured.centre - shift, upper, lower, (centre_width, span_width, span_width))
+    span_width = STEP_UNCERTAINTY * abs(1 - ratio) * half_span + MIN_SPAN_WIDTH + drift
+    return Bracket(measured.centre - shift, half_span, (centre_width, span_width))
 
 
 # deck
-def control_sources(schedule, codes, brackets):
-    high = TRIM_VDD
-    slots = range(schedule.slot_count)
-    compare = [schedule.compare_window(slot) for slot in slots]
-    condition = [schedule.track_window(slot) for slot in slots]
-    # arm starts high, so the first rising clock edge puts both sampling latches in hold
-    arm = [schedule.arm_window(slot) for slot in slots]
-    arm_start = [(0.0, high), (falling(0) + CONTROL_DELAY, high), (falling(0) + CONTROL_DELAY + EDGE, 0.0)]
-    upper = [schedule.compare_window(slot) for slot in schedule.phase_slots["upper"]]
-    lower = [schedule.compare_window(slot) for slot in schedule.phase_slots["lower"]]
-    lines = [
-        "* sequencing, every edge just after a falling clock edge",
-        f"vstart start_source 0 {pwl(logic_wave([schedule.track_window(slot) for slot in slots], high))}",
-        f"varm arm_source 0 {pwl(arm_start + logic_wave(arm, high)[1:])}",
-        f"vcompare compare_source 0 {pwl(logic_wave(compare + condition, high))}",
-        f"vpreset_lower preset_lower_source 0 {pwl(logic_wave(upper, high))}",
-        f"vpreset_raise preset_raise_source 0 {pwl(logic_wave(lower, high))}",
-        "",
-        "* trim codes"]
-    for index, channel in enumerate(CHANNELS):
-        raise_bits, lower_bits = offset_bits(codes.offsets[index])
-        for name, bits in (("offset_raise", raise_bits), ("offset_lower", lower_bits)):
-            for bit in range(5, -1, -1):
-                wave = logic_wave(compare, high) if bits[bit] else [(0.0, 0.0)]
-                lines.append(f"v{name}_{channel}_{bit} {name}_{channel}_{bit}_source 0 {pwl(wave)}")
-        for bit, value in reversed(list(enumerate(gain_bits(codes.gains[index])))):
-            lines.append(f"vgain_{channel}_{bit} gain_{channel}_{bit}_source 0 {high if value else 0}")
-
-    lines += ["", "* bisection steps and phase selects"]
-    condition_points = [(0.0, 0.0)]
-    for slot in slots:
-        start, end = schedule.condition_window(slot)
-        condition_points += [(start, 0.0), (start + RAMP, 1.0), (end, 1.0), (end + RAMP, 0.0)]
-    lines.append(f"vcondition condition 0 {pwl(condition_points)}")
-    upper_select = select_wave(schedule.phase_start("upper"), schedule.phase_start("lower"))
-    lines.append(f"vselect_upper select_upper 0 {pwl(upper_select)}")
-    lines.append(f"vselect_lower select_lower 0 {pwl(select_wave(schedule.phase_start('lower'), None))}")
-    for channel in CHANNELS:
-        for phase, width in zip(PHASES, brackets[channel].widths):
-            phase_slots = schedule.phase_slots[phase]
-            areas = [width / 2 ** (step + 1) for step in range(len(phase_slots))]
-            windows = [schedule.update_window(slot) for slot in phase_slots]
-            lines.append(f"vweight_{phase}_{channel} weight_{phase}_{channel} 0 {pwl(weight_wave(windows, areas))}")
+def reduced_channel():
+    # bits 7 to 0 stay at vcm throughout, so their bottom plates share one switch of their summed units
+    lines, removed = [], 0
+    for line in (ROOT / "cells" / "channel.spice").read_text().splitlines():
+        if re.match(r"xswitch_[pn][0-7] ", line):
+            removed += 1
+            continue
+        if line.startswith(".subckt channel "):
+            line = line.replace(".subckt channel ", ".subckt trim_channel ")
+        elif line.startswith("xarray "):
+            line = re.sub(r"\bbottom_([pn])[0-7]\b", r"bottom_\1_idle", line)
+        elif line.startswith(".ends"):
+            lines += ["xswitch_p_idle raise_7 lower_7 bottom_p_idle vrefp vrefn vcm vdd vss dac_switch units=255",
+                      "xswitch_n_idle lower_7 raise_7 bottom_n_idle vrefp vrefn vcm vdd vss dac_switch units=255"]
+            line = ".ends trim_channel"
+        lines.append(line)
+    if removed != 16 or sum(line.count("_idle ") for line in lines if line.startswith("xarray ")) != 16:
+        raise BenchError("cells/channel.spice no longer has the DAC switches and array ports this bench reduces")
     return lines
 
 
@@ -341,9 +316,8 @@ def buffer(name, source, output, cell="sky130_fd_sc_hd__buf_1"):
     return f"x{name} {source} 0 0 bench bench {output} {cell}"
 
 
-def channel_lines(channel, bracket):
-    bits = [f"raise_{channel}_{bit}" if bit == 8 else f"idle_{channel}" for bit in range(8, -1, -1)]
-    bits += [f"lower_{channel}_{bit}" if bit == 8 else f"idle_{channel}" for bit in range(8, -1, -1)]
+def channel_lines(channel):
+    bits = [f"idle_{channel}"] * 9 + [f"lower_{channel}_8"] + [f"idle_{channel}"] * 8
     bits += [f"offset_raise_{channel}_{bit}" for bit in range(5, -1, -1)]
     bits += [f"offset_lower_{channel}_{bit}" for bit in range(5, -1, -1)]
     bits += [f"gain_trim_{channel}_{bit}" for bit in range(5, -1, -1)]
@@ -351,37 +325,38 @@ def channel_lines(channel, bracket):
         "",
         f"* channel {channel}",
         buffer(f"start_{channel}", "start_source", f"track_start_{channel}", "sky130_fd_sc_hd__buf_2"),
-        buffer(f"arm_{channel}", "arm_source", f"arm_{channel}", "sky130_fd_sc_hd__buf_2"),
+        buffer(f"arm_{channel}", "bench", f"arm_{channel}", "sky130_fd_sc_hd__buf_2"),
         buffer(f"compare_{channel}", "compare_source", f"compare_enable_{channel}"),
         f"xsample_{channel} clk arm_{channel} track_start_{channel} track_{channel} track_b_{channel} "
         "vdd 0 sample_driver",
         f"xstrobe_{channel} clk compare_enable_{channel} strobe_{channel} vdd 0 strobe_driver",
-        buffer(f"raise_{channel}_8", "preset_raise_source", f"raise_{channel}_8"),
         buffer(f"lower_{channel}_8", "preset_lower_source", f"lower_{channel}_8"),
-        "* bits 7 to 0 stay at vcm throughout, so one buffer holds them all low",
-        buffer(f"idle_{channel}", "low", f"idle_{channel}")]
-    for name in ("offset_raise", "offset_lower"):
-        for bit in range(5, -1, -1):
-            lines.append(buffer(f"{name}_{channel}_{bit}", f"{name}_{channel}_{bit}_source", f"{name}_{channel}_{bit}"))
+        buffer(f"idle_{channel}", "0", f"idle_{channel}")]
     for bit in range(5, -1, -1):
-        lines.append(buffer(f"gain_{channel}_{bit}", f"gain_{channel}_{bit}_source", f"gain_trim_{channel}_{bit}"))
-    lines.append(f"xchannel_{channel} vinp_{channel} vinn_{channel} vrefp vrefn vcm track_{channel} "
-                 f"track_b_{channel} strobe_{channel} {' '.join(bits)} decision_{channel} vdd 0 channel")
-    lines.append(buffer(f"decision_load_{channel}", f"decision_{channel}", f"decision_load_{channel}"))
+        for name in ("offset_raise", "offset_lower"):
+            lines += [f"v{name}_{channel}_{bit} {name}_{channel}_{bit}_code 0 0",
+                      f"b{name}_{channel}_{bit} {name}_{channel}_{bit}_source 0 "
+                      f"v=v(compare_source)*v({name}_{channel}_{bit}_code)",
+                      buffer(f"{name}_{channel}_{bit}", f"{name}_{channel}_{bit}_source", f"{name}_{channel}_{bit}")]
+        lines += [f"vgain_{channel}_{bit} gain_{channel}_{bit}_code 0 0",
+                  f"bgain_{channel}_{bit} gain_{channel}_{bit}_source 0 "
+                  f"v=v(bench)*v(codes_on)*v(gain_{channel}_{bit}_code)",
+                  buffer(f"gain_{channel}_{bit}", f"gain_{channel}_{bit}_source", f"gain_trim_{channel}_{bit}")]
+    lines += [f"xchannel_{channel} vinp_{channel} vinn_{channel} vrefp vrefn vcm track_{channel} "
+              f"track_b_{channel} strobe_{channel} {' '.join(bits)} decision_{channel} vdd 0 trim_channel",
+              buffer(f"decision_load_{channel}", f"decision_{channel}", f"decision_load_{channel}")]
 
     # the input steps down after a high decision and up after a low one
-    lines.append(f"bdirection_{channel} direction_{channel} 0 v=-tanh(40*(v(decision_{channel})-0.5*v(vdd)))")
+    lines.append(f"bdirection_{channel} direction_{channel} 0 v=-tanh(40*(v(decision_{channel})/v(bench)-0.5))")
     for phase in PHASES:
-        lines += [f"bstep_{phase}_{channel} 0 state_{phase}_{channel} "
+        lines += [f"vbracket_{phase}_{channel} bracket_{phase}_{channel} 0 0",
+                  f"vweight_{phase}_{channel} weight_{phase}_{channel} 0 pwl(0 0 1 0)",
+                  f"bstep_{phase}_{channel} 0 state_{phase}_{channel} "
                   f"i=v(weight_{phase}_{channel})*v(direction_{channel})",
                   f"cstate_{phase}_{channel} state_{phase}_{channel} 0 {STATE_CAP}",
                   f"rstate_{phase}_{channel} state_{phase}_{channel} 0 1e12"]
-    level = (f"{bracket.centre:.9e}+v(state_centre_{channel})"
-             f"+v(select_upper)*({bracket.upper:.9e}+v(state_upper_{channel}))"
-             f"+v(select_lower)*(v(state_lower_{channel})-{bracket.lower:.9e})")
-    # the comparator's set-reset latch loads its regeneration nodes by its own state, a hysteresis
-    # of about 4 mV, so a strobe during tracking at -100 mV gives every measured decision the same history
-    level = f"(1-v(condition))*({level})+v(condition)*({CONDITION_LEVEL})"
+    level = (f"v(bracket_centre_{channel})+v(state_centre_{channel})"
+             f"+v(select_upper)*(v(bracket_upper_{channel})+v(state_upper_{channel}))")
     lines += [f"blevel_{channel} level_{channel} 0 v={level}",
               f"binput_p_{channel} input_p_{channel} 0 v={VCM}+0.5*v(level_{channel})",
               f"binput_n_{channel} input_n_{channel} 0 v={VCM}-0.5*v(level_{channel})",
@@ -390,13 +365,13 @@ def channel_lines(channel, bracket):
     return lines
 
 
-def deck_text(schedule, codes, brackets, pre_gain_pct, paths, tag):
+def deck_text(pre_gain_pct, paths):
     header, netlist, kit_cells = paths
-    lines = [f"Waitwin trim bench, {tag}",
+    lines = [f"Waitwin trim bench, pre-trim gain {pre_gain_pct:+g} %",
              f".include {header}",
              f".include {netlist}",
-             f".include {ROOT / 'cells' / 'channel.spice'}",
              f".include {kit_cells}",
+             *reduced_channel(),
              "",
              "* supply and references",
              f"vsupply supply_source 0 {TRIM_VDD}",
@@ -417,119 +392,46 @@ def deck_text(schedule, codes, brackets, pre_gain_pct, paths, tag):
              "xdecap_vcm vcm 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=55 mult=55",
              "xdecap_vdd vdd 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=110 mult=110",
              "",
-             "* clock, 120 MHz through 50 ohm with 80 ps edges",
+             "* clock, 120 MHz through 50 ohm with 80 ps edges, straight to the drivers",
              f"vclock clock_source 0 pulse(0 {TRIM_VDD} 2n 80p 80p {PERIOD / 2 - EDGE:.6e} {PERIOD:.6e})",
-             "rclock clock_source clk_in 50",
-             "xclock clk_in clk vdd 0 clock_buffer",
-             "xclock_load clk 0 0 bench bench clock_load sky130_fd_sc_hd__clkbuf_16",
+             "rclock clock_source clk 50",
              "",
-             "* bench logic supply, moved with vdd",
+             "* bench logic, on a supply that follows vdd",
              f"vbench bench 0 {TRIM_VDD}",
-             "vlow low 0 0",
-             ""]
-    lines += control_sources(schedule, codes, brackets)
+             "vstart start_wave 0 pwl(0 0 1 0)",
+             "vcompare compare_wave 0 pwl(0 0 1 0)",
+             "vupper upper_wave 0 pwl(0 0 1 0)",
+             "vselect_upper select_upper 0 pwl(0 0 1 0)",
+             "* gain codes are applied after the operating point, which is hard to find with held top plates",
+             "vcodes codes_on 0 pwl(0 0 0.5n 0 0.6n 1)",
+             "bstart start_source 0 v=v(bench)*v(start_wave)",
+             "bcompare compare_source 0 v=v(bench)*v(compare_wave)",
+             "bpreset_lower preset_lower_source 0 v=v(bench)*v(upper_wave)"]
     for channel in CHANNELS:
-        lines += channel_lines(channel, brackets[channel])
+        lines += channel_lines(channel)
 
     # a negative capacitance can't be added, so both channels carry a base of added MIM on
     # each top plate and channel A a further pre_gain_pct (A 0 to 4 %, B 2 %)
     lines += ["", "* gain mismatch as added MIM, bottom plates at vcm"]
     for channel, percent in (("b", BASE_MIM_PCT), ("a", BASE_MIM_PCT + pre_gain_pct)):
-        side = mim_side_um(percent) if percent > 0 else 0.0
-        if side > 0:
+        if percent > 0 and mim_side_um(percent) > 0:
+            side = mim_side_um(percent)
             for plate in ("top_p", "top_n"):
                 lines.append(f"xadded_{channel}_{plate} xchannel_{channel}.{plate} vcm "
                              f"sky130_fd_pr__cap_mim_m3_1 w={side:.4f} l={side:.4f} mult=1")
-    return lines
+    return lines + [".end"]
 
 
-def result_name(tag, run, quantity, channel, slot):
-    return f"{tag}{run}_{quantity}_{channel}_{slot}"
-
-
-def control_text(tag, schedule, runs, pre_offset_mv):
-    lines = [".control", "set num_threads=1", SIMULATOR_OPTIONS,
-             f"let delvto_before = {SHIFTED_DEVICE}",
-             f"alter {SHIFTED_DEVICE} = delvto_before - {1e-3 * pre_offset_mv:.9e}",
-             f"let delvto_after = {SHIFTED_DEVICE}",
-             "print delvto_before delvto_after",
-             "save v(vdd) " + " ".join(f"v(level_{channel}) v(decision_{channel})" for channel in CHANNELS)]
-    measured = [slot for phase in PHASES for slot in schedule.phase_slots[phase]]
-    for run, (temp, vdd) in enumerate(runs):
-        lines += [f"option temp={temp}",
-                  f"alter vsupply dc={vdd}",
-                  f"alter vbench dc={vdd}",
-                  f"alter @vclock[pulse] = [ 0 {vdd} 2n 80p 80p {PERIOD / 2 - EDGE:.6e} {PERIOD:.6e} ]",
-                  f"tran 1n {schedule.stop:.6e}",
-                  f"meas tran {tag}{run}_vdd avg v(vdd) from={0.5 * schedule.stop:.6e} to={schedule.stop:.6e}"]
-        for channel in CHANNELS:
-            for slot in measured:
-                lines.append(f"meas tran {result_name(tag, run, 'level', channel, slot)} find "
-                             f"v(level_{channel}) at={schedule.level_time(slot):.9e}")
-                lines.append(f"meas tran {result_name(tag, run, 'decision', channel, slot)} find "
-                             f"v(decision_{channel}) at={schedule.decision_time(slot):.9e}")
-                lines.append(f"meas tran {result_name(tag, run, 'condition', channel, slot)} find "
-                             f"v(decision_{channel}) at={schedule.condition_time(slot):.9e}")
-    lines += [".endc", ".end"]
-    return lines
-
-
-# results
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-
-
-def parse_values(text, names):
-    values = {}
-    for line in text.splitlines():
-        match = re.match(rf"^\s*([A-Za-z_][\w.]*)\s*=\s*({NUMBER})(?:\s|$)", line)
-        if match:
-            values[match.group(1).lower()] = float(match.group(2))
-    missing = [name for name in names if name.lower() not in values]
-    if missing:
-        shown = ", ".join(missing[:4]) + (f" and {len(missing) - 4} more" if len(missing) > 4 else "")
-        raise BenchError(f"ngspice gave no value for {shown}")
-    found = {name: values[name.lower()] for name in names}
-    bad = [name for name, value in found.items() if not math.isfinite(value)]
-    if bad:
-        raise BenchError(f"ngspice gave a value that is not finite for {', '.join(bad)}")
-    return found
-
-
-def read_temperatures(text):
-    return [float(value) for value in re.findall(rf"Doing analysis at TEMP = ({NUMBER})", text)]
-
-
-def read_run(values, tag, run, schedule, vdd):
-    supply = values[f"{tag}{run}_vdd"]
-    if abs(supply - vdd) > 0.02:
-        raise BenchError(f"vdd averaged {supply:.4f} V in run {run} of {tag}, not {vdd} V")
-    pair = {}
-    missed = []
+def pass_commands(schedule, codes, brackets, temp, vdd):
+    commands = [f"option temp={temp}", f"alter vsupply dc={vdd}", f"alter vbench dc={vdd}",
+                f"alter @vclock[pulse] = [ 0 {vdd} 2n 80p 80p {PERIOD / 2 - EDGE:.6e} {PERIOD:.6e} ]"]
+    for name, level in code_levels(codes).items():
+        commands.append(f"alter v{name} dc={level}")
     for channel in CHANNELS:
-        found = {}
-        for phase in PHASES:
-            slots = schedule.phase_slots[phase]
-            levels = [values[result_name(tag, run, "level", channel, slot)] for slot in slots]
-            for slot in slots:
-                if read_decision(values[result_name(tag, run, "condition", channel, slot)], vdd):
-                    raise BenchError(f"{tag}, run {run}, channel {channel.upper()}: the conditioning "
-                                     f"strobe of slot {slot} decided high at {1e3 * CONDITION_LEVEL:+.0f} mV")
-            decisions = [read_decision(values[result_name(tag, run, "decision", channel, slot)], vdd)
-                         for slot in slots]
-            try:
-                found[phase] = transition(levels, decisions)
-            except BracketError as error:
-                missed.append((channel, phase, str(error)))
-            except BenchError as error:
-                raise BenchError(f"{tag}, run {run}, channel {channel.upper()}, {phase} transition: "
-                                 f"{error}") from None
-        if not missed:
-            pair[channel] = Transitions(found["centre"], found["upper"], found["lower"])
-    if missed:
-        text = "; ".join(f"channel {channel.upper()}, {phase} transition: {error}"
-                         for channel, phase, error in missed)
-        raise BracketError(f"{tag}, run {run}, {text}", [(channel, phase) for channel, phase, _ in missed])
-    return pair
+        bracket = brackets[channel]
+        for phase, value in zip(PHASES, (bracket.centre, bracket.half_span)):
+            commands.append(f"alter vbracket_{phase}_{channel} dc={value:.9e}")
+    return commands + [f"tran 0.5n {schedule.stop:.6e} uic"]
 
 
 # sessions
@@ -539,51 +441,51 @@ class Bench:
     paths: tuple
     pre_offset_mv: float
     pre_gain_pct: float
-    sessions: int = 0
-    threshold_shift: float = None
+    session: Session = None
+    passes: int = 0
 
-    def simulate(self, tag, codes, brackets, runs):
+    def start(self, log):
+        self.session = Session(log)
+        self.session.command("set num_threads=1")
+        self.session.circuit(deck_text(self.pre_gain_pct, self.paths))
+        self.session.command("option noinit")
+        before = self.session.value(SHIFTED_DEVICE)
+        self.session.command(f"alter {SHIFTED_DEVICE} = {before - 1e-3 * self.pre_offset_mv:.9e}")
+        after = self.session.value(SHIFTED_DEVICE)
+        if abs(after - before + 1e-3 * self.pre_offset_mv) > 1e-9:
+            raise BenchError(f"delvto of channel A's input device reads {after} after the shift, {before} before")
+        self.session.command("save time v(vdd) " + " ".join(f"v(level_{channel}) v(decision_{channel})"
+                                                            for channel in CHANNELS))
+
+    def simulate(self, tag, codes, brackets, temp, vdd):
         steps = tuple(max(steps_for(brackets[channel].widths[index]) for channel in CHANNELS)
                       for index in range(len(PHASES)))
         schedule = Schedule(steps)
-        lines = deck_text(schedule, codes, brackets, self.pre_gain_pct, self.paths, tag)
-        lines += control_text(tag, schedule, runs, self.pre_offset_mv)
-        deck = self.directory / f"{tag}.sp"
-        deck.write_text("\n".join(lines) + "\n")
-        log = self.directory / f"{tag}.log"
-        with open(log, "w") as output:
-            completed = subprocess.run(["ngspice", "-b", deck.name], cwd=self.directory,
-                                       stdout=output, stderr=subprocess.STDOUT)
-        self.sessions += 1
-        text = log.read_text(errors="replace")
-        if completed.returncode != 0:
-            raise BenchError(f"ngspice exited with {completed.returncode} on {deck.name}; see {log}")
-        for pattern in ("simulation(s) aborted", "Timestep too small", "doAnalyses:", "Error"):
-            if pattern in text:
-                raise BenchError(f"ngspice reported '{pattern}' on {deck.name}; see {log}")
-        # a mismatch sample must draw the same devices in every session
-        shift = parse_values(text, ["delvto_before"])["delvto_before"]
-        if self.threshold_shift is None:
-            self.threshold_shift = shift
-        elif shift != self.threshold_shift:
-            raise BenchError(f"channel A's input device drew delvto {shift} in {deck.name}, "
-                             f"{self.threshold_shift} before")
-        temperatures = read_temperatures(text)
-        if temperatures != [temp for temp, _ in runs]:
-            raise BenchError(f"{deck.name} ran at {temperatures} C, not {[temp for temp, _ in runs]} C")
+        for name, points in waves(schedule, brackets).items():
+            self.session.alter_vector(f"@v{name}[pwl]", [value for point in points for value in point])
+        start = len(self.session.output)
+        for command in pass_commands(schedule, codes, brackets, temp, vdd):
+            self.session.command(command)
+        self.passes += 1
+        temperatures = [float(value) for value in re.findall(r"Doing analysis at TEMP = ([-+0-9.eE]+)",
+                                                             "\n".join(self.session.output[start:]))]
+        if temperatures != [temp]:
+            raise BenchError(f"{tag} ran at {temperatures} C, not {temp} C")
+        time = self.session.vector("time")
+        if time[-1] < schedule.stop * (1 - 1e-6):
+            raise BenchError(f"{tag} stopped at {time[-1]:.4e} s, short of {schedule.stop:.4e} s")
+        supply = np.mean(np.interp(np.linspace(0.5 * schedule.stop, schedule.stop, 200), time,
+                                   self.session.vector("v(vdd)")))
+        if abs(supply - vdd) > 0.02:
+            raise BenchError(f"vdd averaged {supply:.4f} V in {tag}, not {vdd} V")
+        traces = {channel: (self.session.vector(f"v(level_{channel})"), self.session.vector(f"v(decision_{channel})"))
+                  for channel in CHANNELS}
+        return read_pass(tag, schedule, time, traces, vdd)
 
-        names = [f"{tag}{run}_vdd" for run in range(len(runs))]
-        names += [result_name(tag, run, quantity, channel, slot)
-                  for run in range(len(runs)) for channel in CHANNELS
-                  for quantity in ("level", "decision", "condition")
-                  for phase in PHASES for slot in schedule.phase_slots[phase]]
-        values = parse_values(text, names)
-        return [read_run(values, tag, run, schedule, vdd) for run, (_, vdd) in enumerate(runs)]
-
-    def measure(self, tag, codes, brackets, runs):
+    def measure(self, tag, codes, brackets, temp=TRIM_TEMP, vdd=TRIM_VDD):
         for attempt in range(RETRIES + 1):
             try:
-                return self.simulate(tag if attempt == 0 else f"{tag}_wide{attempt}", codes, brackets, runs)
+                return self.simulate(tag if attempt == 0 else f"{tag}_wide{attempt}", codes, brackets, temp, vdd)
             except BracketError as error:
                 if attempt == RETRIES:
                     raise
@@ -591,6 +493,30 @@ class Bench:
                 brackets = {channel: bracket.widened(RETRY_WIDENING, [phase for missed_channel, phase in error.missed
                                                                       if missed_channel == channel])
                             for channel, bracket in brackets.items()}
+
+
+def read_pass(tag, schedule, time, traces, vdd):
+    pair, missed = {}, []
+    for channel in CHANNELS:
+        level, decision = traces[channel]
+        found = {}
+        for phase in PHASES:
+            slots = schedule.phase_slots[phase]
+            levels = np.interp([schedule.level_time(slot) for slot in slots], time, level)
+            decisions = [read_decision(value, vdd)
+                         for value in np.interp([schedule.decision_time(slot) for slot in slots], time, decision)]
+            try:
+                found[phase] = transition(list(levels), decisions)
+            except BracketError as error:
+                missed.append((channel, phase, str(error)))
+            except BenchError as error:
+                raise BenchError(f"{tag}, channel {channel.upper()}, {phase} transition: {error}") from None
+        if len(found) == len(PHASES):
+            pair[channel] = Transitions(found["centre"], found["upper"])
+    if missed:
+        text = "; ".join(f"channel {channel.upper()}, {phase} transition: {error}" for channel, phase, error in missed)
+        raise BracketError(f"{tag}, {text}", [(channel, phase) for channel, phase, _ in missed])
+    return pair
 
 
 def trim_pass(codes, pair):
@@ -632,33 +558,38 @@ def kit_cells():
 
 def run():
     paths = (environment_path("SIGNOFF_HEADER"), environment_path("SIGNOFF_NETLIST"), kit_cells())
-    bench = Bench(environment_path("SIGNOFF_DIR", folder=True), paths,
-                  environment_number("SIGNOFF_PRE_OFFSET_MV"), environment_number("SIGNOFF_PRE_GAIN_PCT"))
+    directory = environment_path("SIGNOFF_DIR", folder=True)
+    bench = Bench(directory, paths, environment_number("SIGNOFF_PRE_OFFSET_MV"),
+                  environment_number("SIGNOFF_PRE_GAIN_PCT"))
     temp = environment_number("SIGNOFF_TEMP")
     vdd = environment_number("SIGNOFF_VDD")
-    trim_conditions = (TRIM_TEMP, TRIM_VDD)
+    # a mismatch sample adds the comparator's own offset to the applied one
+    centre_width = MISMATCH_CENTRE_WIDTH if os.environ.get("SIGNOFF_SEED") else FIRST_CENTRE_WIDTH
 
-    # first pass at the nominal codes
-    start_codes = TrimCodes()
-    brackets = first_brackets(bench.pre_offset_mv, bench.pre_gain_pct)
-    (first,) = bench.measure("first", start_codes, brackets, [trim_conditions])
-    first_result = trim_pass(start_codes, first)
-    pre_offset, pre_gain = pair_figures(first["a"], first["b"])
-    codes = first_pass_codes(first_result)
+    with open(directory / "trim.log", "w") as log:
+        bench.start(log)
 
-    # second pass
-    brackets = {channel: next_bracket(first[channel], start_codes, codes, channel) for channel in CHANNELS}
-    (second,) = bench.measure("second", codes, brackets, [trim_conditions])
-    second_offset, second_gain = pair_figures(second["a"], second["b"])
-    final_codes = second_pass_codes(first_result, trim_pass(codes, second))
+        # first pass at the nominal codes
+        start_codes = TrimCodes()
+        first = bench.measure("first", start_codes, first_brackets(bench.pre_offset_mv, bench.pre_gain_pct,
+                                                                   centre_width))
+        first_result = trim_pass(start_codes, first)
+        pre_offset, pre_gain = pair_figures(first["a"], first["b"])
+        codes = first_pass_codes(first_result)
 
-    # residual at the run's temperature and supply
-    brackets = {channel: next_bracket(second[channel], codes, final_codes, channel, DRIFT_WIDTH)
-                for channel in CHANNELS}
-    (residual,) = bench.measure("residual", final_codes, brackets, [(temp, vdd)])
-    offset_residual, gain_residual = pair_figures(residual["a"], residual["b"])
+        # second pass
+        brackets = {channel: next_bracket(first[channel], start_codes, codes, channel) for channel in CHANNELS}
+        second = bench.measure("second", codes, brackets)
+        second_offset, second_gain = pair_figures(second["a"], second["b"])
+        final_codes = second_pass_codes(first_result, trim_pass(codes, second))
 
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+        # residual at the run's temperature and supply
+        brackets = {channel: next_bracket(second[channel], codes, final_codes, channel, DRIFT_WIDTH)
+                    for channel in CHANNELS}
+        residual = bench.measure("residual", final_codes, brackets, temp, vdd)
+        offset_residual, gain_residual = pair_figures(residual["a"], residual["b"])
+
+    usage = resource.getrusage(resource.RUSAGE_SELF)
     figures = [
         ("pre_offset_measured_mv", pre_offset),
         ("pre_gain_measured_pct", pre_gain),
@@ -676,8 +607,8 @@ def run():
         ("offset_b_mv", residual["b"].offset_mv),
         ("span_a_mv", 1e3 * residual["a"].span),
         ("span_b_mv", 1e3 * residual["b"].span),
-        ("sessions", bench.sessions),
-        ("simulation_cpu_s", usage.ru_utime + usage.ru_stime),
+        ("passes", bench.passes),
+        ("cpu_s", usage.ru_utime + usage.ru_stime),
         ("offset_residual_mv", offset_residual),
         ("gain_residual_pct", gain_residual),
     ]
@@ -688,7 +619,7 @@ def run():
 def main():
     try:
         run()
-    except TrimError as error:
+    except (TrimError, SimulationError) as error:
         print(f"trim bench: {error}", file=sys.stderr)
         return 1
     return 0

@@ -4,6 +4,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from waitwin.trim import TrimCodes, TrimError
@@ -69,19 +70,40 @@ def test_inverted_decisions_are_not_monotonic():
         bench.transition(levels, [not decision for decision in decisions])
 
 
-def test_misses_of_a_run_are_gathered():
-    schedule = bench.Schedule((3, 3, 3))
-    values = {"first0_vdd": 1.8}
+def traces(schedule, thresholds, vdd=1.8):
+    # ideal comparators on a stepped level, as the deck's bisection would drive them
+    time = np.linspace(0, schedule.stop, 20001)
+    result = {}
     for channel in bench.CHANNELS:
+        level = np.zeros_like(time)
+        decision = np.zeros_like(time)
         for phase in bench.PHASES:
-            for slot in schedule.phase_slots[phase]:
-                high = slot != schedule.phase_slots[phase][0] or (channel, phase) == ("b", "upper")
-                values[bench.result_name("first", 0, "level", channel, slot)] = 1e-3 * slot
-                values[bench.result_name("first", 0, "decision", channel, slot)] = 1.8 if high else 0.0
-                values[bench.result_name("first", 0, "condition", channel, slot)] = 0.0
+            for step, slot in enumerate(schedule.phase_slots[phase]):
+                value = 1e-3 * slot if step else 0.0
+                sample = time >= schedule.level_time(slot) - 1e-9
+                level[sample] = value + (0.4 if phase == "upper" else 0.0)
+                high = level[sample][0] > thresholds[channel][phase]
+                decision[time >= schedule.update_window(slot)[0]] = vdd if high else 0.0
+        result[channel] = (level, decision)
+    return time, result
+
+
+def test_misses_of_a_pass_are_gathered():
+    schedule = bench.Schedule((3, 3))
+    thresholds = {"a": {"centre": 0.5e-3, "upper": 0.4015}, "b": {"centre": 1.5e-3, "upper": 0.5}}
+    time, found = traces(schedule, thresholds)
     with pytest.raises(bench.BracketError) as caught:
-        bench.read_run(values, "first", 0, schedule, 1.8)
+        bench.read_pass("first", schedule, time, found, 1.8)
     assert caught.value.missed == (("b", "upper"),)
+
+
+def test_pass_finds_both_transitions():
+    schedule = bench.Schedule((3, 3))
+    thresholds = {"a": {"centre": 0.5e-3, "upper": 0.4035}, "b": {"centre": 1.5e-3, "upper": 0.4045}}
+    time, found = traces(schedule, thresholds)
+    pair = bench.read_pass("first", schedule, time, found, 1.8)
+    assert pair["a"].centre == pytest.approx(0.5e-3)
+    assert pair["b"].upper == pytest.approx(0.4045)
 
 
 def test_transition_fails_on_unpaired_or_empty_input():
@@ -101,21 +123,21 @@ def test_decision_levels():
 
 # offset and gain of a channel
 def test_offset_and_gain_known_answer():
-    channel = bench.Transitions(centre=-20e-3, upper=380e-3, lower=-420e-3)
+    channel = bench.Transitions(centre=-20e-3, upper=380e-3)
     assert channel.offset_mv == pytest.approx(20.0)
     assert channel.span == pytest.approx(0.8)
     assert channel.gain == pytest.approx(1.0)
 
 
 def test_gain_follows_the_inverse_span():
-    wide = bench.Transitions(0.0, 0.4, -0.4)
-    narrow = bench.Transitions(0.0, 0.2, -0.2)
+    wide = bench.Transitions(0.0, 0.4)
+    narrow = bench.Transitions(0.1, 0.3)
     assert narrow.gain == pytest.approx(2 * wide.gain)
 
 
 def test_pair_figures_are_a_minus_b():
-    channel_a = bench.Transitions(-1e-3, 0.396, -0.396)
-    channel_b = bench.Transitions(0.5e-3, 0.4, -0.4)
+    channel_a = bench.Transitions(-1e-3, 0.395)
+    channel_b = bench.Transitions(0.5e-3, 0.4005)
     offset, gain = bench.pair_figures(channel_a, channel_b)
     assert offset == pytest.approx(1.5)
     assert gain == pytest.approx(100 * (0.4 / 0.396 - 1))
@@ -152,149 +174,153 @@ def test_added_mim_share():
 
 # brackets for the next measurement
 def test_next_bracket_follows_the_code_change():
-    measured = bench.Transitions(-20e-3, 380e-3, -420e-3)
+    measured = bench.Transitions(-20e-3, 380e-3)
     old = TrimCodes()
     new = TrimCodes(offset_a=44, gain_a=42)
     bracket = bench.next_bracket(measured, old, new, "a")
     assert bracket.centre == pytest.approx(-20e-3 - 44 * 0.45e-3)
     ratio = 1 / (1 + 10 * 0.00105)
-    assert bracket.upper == pytest.approx(0.4 * ratio)
-    assert bracket.lower == pytest.approx(0.4 * ratio)
+    assert bracket.half_span == pytest.approx(0.4 * ratio)
     assert bracket.widths[0] > 0.1 * 44 * 0.45e-3
+    assert bracket.widths[1] > 0.1 * (1 - ratio) * 0.4
 
     unchanged = bench.next_bracket(measured, old, old, "b")
     assert unchanged.centre == pytest.approx(-20e-3)
-    assert unchanged.upper == pytest.approx(0.4)
+    assert unchanged.half_span == pytest.approx(0.4)
 
 
 # sequencing
 def test_slot_timing():
-    schedule = bench.Schedule((3, 2, 2))
+    schedule = bench.Schedule((3, 2))
     for slot in range(schedule.slot_count):
         sample = bench.rising(schedule.sample_cycle(slot))
-        track_start, track_end = schedule.track_window(slot)
-        arm_start, arm_end = schedule.arm_window(slot)
-        compare_start, compare_end = schedule.compare_window(slot)
-        condition_start, condition_end = schedule.condition_window(slot)
         strobe = bench.rising(schedule.sample_cycle(slot) + 1)
-        assert sample - track_start == pytest.approx(1.5 * bench.PERIOD)
-        assert track_end == pytest.approx(arm_start)
-        assert arm_start < sample < arm_end
-        assert compare_start == pytest.approx(arm_end)
-        assert compare_start < strobe < compare_end
-        assert strobe < schedule.decision_time(slot) < schedule.update_window(slot)[0]
-        # the conditioning strobe falls inside tracking, after the last update and well before the sample
-        conditioning = bench.rising(schedule.sample_cycle(slot) - 1)
-        assert track_start < condition_start < conditioning < condition_end < track_end
-        assert conditioning < schedule.condition_time(slot) < track_end
-        assert condition_end + 5e-9 < schedule.level_time(slot) < sample
+        track_start, track_start_end = schedule.start_window(slot)
+        compare_start, compare_end = schedule.compare_window(slot)
+        update_start, update_end = schedule.update_window(slot)
+        # track_start is low again before the sampling edge, so the driver's reset wins cleanly
+        assert sample - track_start == pytest.approx(bench.PERIOD / 2)
+        assert track_start_end + bench.CONTROL_DELAY + bench.EDGE < sample - 1e-9
+        assert sample < compare_start < strobe < update_start < update_end < compare_end
+        assert schedule.level_time(slot) < sample < schedule.level_time(slot) + 1e-9
+        assert schedule.decision_time(slot) == update_end
         if slot:
-            assert schedule.update_window(slot - 1)[1] < condition_start
+            assert schedule.update_window(slot - 1)[1] < track_start
+            assert schedule.compare_window(slot - 1)[1] == pytest.approx(track_start)
     slots = schedule.phase_slots
-    assert [len(slots[phase]) for phase in bench.PHASES] == [3, 2, 2]
-    assert slots["centre"][-1] + 1 == slots["upper"][0] and slots["upper"][-1] + 1 == slots["lower"][0]
-    # the select moves after the last update of the phase before and well ahead of the sample
+    assert [len(slots[phase]) for phase in bench.PHASES] == [3, 2]
+    assert slots["centre"][-1] + 1 == slots["upper"][0]
+    # the select moves after the last centre update and a whole tracking phase ahead of the sample
     upper = schedule.phase_start("upper")
-    assert schedule.update_window(slots["centre"][-1])[1] < upper < schedule.level_time(slots["upper"][0])
-    assert schedule.stop > schedule.update_window(schedule.slot_count - 1)[1]
+    assert schedule.update_window(slots["centre"][-1])[1] <= upper < schedule.start_window(slots["upper"][0])[0]
+    assert schedule.stop > schedule.decision_time(schedule.slot_count - 1)
 
 
-def test_compare_enable_merges_adjacent_windows():
-    points = bench.logic_wave([(2e-9, 3e-9), (1e-9, 2e-9), (5e-9, 6e-9)], 1.8)
-    times = [time for time, _ in points]
-    assert times == sorted(times)
-    assert len(points) == 1 + 4 * 2
+def test_waves_follow_the_schedule():
+    schedule = bench.Schedule((3, 2))
+    waves = bench.waves(schedule, bench.first_brackets(20.0, 2.0))
+    # one warm-up strobe and one a slot, and the MSB moved in the upper slots only
+    assert sum(1 for time, value in waves["compare"] if value == 1.0) == 2 * (1 + schedule.slot_count)
+    assert sum(1 for time, value in waves["upper"] if value == 1.0) == 2 * 2
+    for name, points in waves.items():
+        times = [time for time, _ in points]
+        assert times == sorted(times), name
+    # each step carries half the charge of the one before
+    heights = [value for _, value in waves["weight_centre_a"] if value > 0][::2]
+    assert heights[1] == pytest.approx(heights[0] / 2) and heights[2] == pytest.approx(heights[0] / 4)
 
 
-# ngspice output
-LOG = """
-delvto_before = 1.2500000000e-03
-Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
-first0_vdd          =  1.799950e+00 from=  5.0e-07 to=  1.0e-06
-first0_level_a_1    =  -1.60000e-02
-first0_decision_a_1 =  1.7999e+00
-"""
+def test_weight_moves_the_state_by_the_step():
+    windows = [(10e-9, 12e-9)]
+    points = bench.weight_wave(windows, [1e-3])
+    charge = np.trapezoid([value for _, value in points], [time for time, _ in points])
+    assert charge / bench.STATE_CAP == pytest.approx(1e-3)
 
 
-def test_parse_values_known_answer():
-    values = bench.parse_values("first0_level_a_1 = -1.6e-02\nfirst0_decision_a_1 =  1.7999e+00\n",
-                                ["first0_level_a_1", "first0_decision_a_1"])
-    assert values == {"first0_level_a_1": -0.016, "first0_decision_a_1": 1.7999}
-    assert bench.read_temperatures(LOG) == [27.0]
+# deck
+def test_reduced_channel_keeps_the_trim_wiring():
+    lines = bench.reduced_channel()
+    assert lines[0].startswith("* channel") and lines[1].startswith(".subckt trim_channel ")
+    switches = [line for line in lines if line.startswith("xswitch_")]
+    assert len(switches) == 4
+    assert sum("units=255" in line for line in switches) == 2
+    assert sum(line.startswith("xoffset_") for line in lines) == 12
+    assert sum(line.startswith("xgain_") for line in lines) == 12
+    array = next(line for line in lines if line.startswith("xarray "))
+    assert "bottom_p8" in array and "bottom_n8" in array and "bottom_p7" not in array
 
 
-def test_parse_values_fails_on_missing_or_garbled():
-    with pytest.raises(bench.BenchError, match="no value"):
-        bench.parse_values("first0_level_a_1 = -1.6e-02\n", ["first0_level_a_1", "first0_level_a_2"])
-    with pytest.raises(bench.BenchError, match="no value"):
-        bench.parse_values("first0_level_a_1 = failed\n", ["first0_level_a_1"])
-    with pytest.raises(bench.BenchError, match="no value"):
-        bench.parse_values("", ["first0_vdd"])
+def test_reduced_channel_fails_on_another_channel(monkeypatch, tmp_path):
+    (tmp_path / "cells").mkdir()
+    (tmp_path / "cells" / "channel.spice").write_text(".subckt channel a b\n.ends channel\n")
+    monkeypatch.setattr(bench, "ROOT", tmp_path)
+    with pytest.raises(bench.BenchError, match="no longer"):
+        bench.reduced_channel()
 
 
-def test_run_with_wrong_supply_fails():
-    schedule = bench.Schedule((1, 1, 1))
-    values = {"first0_vdd": 1.7}
-    with pytest.raises(bench.BenchError, match="vdd"):
-        bench.read_run(values, "first", 0, schedule, 1.8)
+def test_codes_become_control_levels():
+    levels = bench.code_levels(TrimCodes(offset_a=-5, gain_a=40, offset_b=3, gain_b=32))
+    # -5 is pins 1000101: lower bits 2 and 0
+    assert levels["offset_lower_a_2"] == 1 and levels["offset_lower_a_0"] == 1
+    assert levels["offset_lower_a_1"] == 0 and levels["offset_raise_a_2"] == 0
+    assert levels["offset_raise_b_1"] == 1 and levels["offset_raise_b_0"] == 1
+    assert levels["gain_a_5"] == 1 and levels["gain_a_3"] == 1 and levels["gain_a_4"] == 0
+    assert sum(levels.values()) == 2 + 2 + 2 + 1
 
 
-def fake_session(monkeypatch, tmp_path, text):
-    def run(command, cwd, stdout, stderr):
-        stdout.write(text)
-        return subprocess.CompletedProcess(command, 0)
-
-    monkeypatch.setattr(bench.subprocess, "run", run)
+def test_deck_and_pass_commands(tmp_path):
     paths = (tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path / "kit.spice")
-    return bench.Bench(tmp_path, paths, 20.0, -2.0)
-
-
-def test_session_without_values_fails(monkeypatch, tmp_path):
-    session = fake_session(monkeypatch, tmp_path, LOG)
-    with pytest.raises(bench.BenchError, match="no value"):
-        session.simulate("first", TrimCodes(), bench.first_brackets(20.0, -2.0), [(27.0, 1.8)])
-
-
-def test_session_with_an_ngspice_error_fails(monkeypatch, tmp_path):
-    session = fake_session(monkeypatch, tmp_path, "Error: no such vector level_a\n" + LOG)
-    with pytest.raises(bench.BenchError, match="Error"):
-        session.simulate("first", TrimCodes(), bench.first_brackets(20.0, -2.0), [(27.0, 1.8)])
-
-
-def test_session_at_the_wrong_temperature_fails(monkeypatch, tmp_path):
-    session = fake_session(monkeypatch, tmp_path, LOG)
-    with pytest.raises(bench.BenchError, match="C, not"):
-        session.simulate("first", TrimCodes(), bench.first_brackets(20.0, -2.0), [(85.0, 1.8)])
-
-
-def test_session_with_other_mismatch_draws_fails(monkeypatch, tmp_path):
-    session = fake_session(monkeypatch, tmp_path, LOG)
-    session.threshold_shift = 1.5e-3
-    with pytest.raises(bench.BenchError, match="drew delvto"):
-        session.simulate("first", TrimCodes(), bench.first_brackets(20.0, -2.0), [(27.0, 1.8)])
-
-
-def test_deck_applies_codes_and_mismatch(tmp_path):
-    schedule = bench.Schedule((2, 1, 1))
-    codes = TrimCodes(offset_a=-5, gain_a=40, offset_b=3, gain_b=32)
-    paths = (tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path / "kit.spice")
-    text = "\n".join(bench.deck_text(schedule, codes, bench.first_brackets(20.0, -2.0), -2.0, paths, "first")
-                     + bench.control_text("first", schedule, [(27.0, 1.8)], 20.0))
-    lines = text.splitlines()
+    lines = bench.deck_text(-2.0, paths)
     assert lines[0].startswith("Waitwin trim bench")
     assert f".include {paths[0]}" in lines and f".include {paths[1]}" in lines
-    source = {line.split()[0]: line for line in lines if line.startswith("v")}
-    # -5 is pins 1000101: lower bits 2 and 0
-    assert "1.8" in source["voffset_lower_a_2"] and "1.8" in source["voffset_lower_a_0"]
-    assert "1.8" not in source["voffset_lower_a_1"] and "1.8" not in source["voffset_raise_a_2"]
-    assert "1.8" in source["voffset_raise_b_1"] and "1.8" in source["voffset_raise_b_0"]
-    assert source["vgain_a_5"].endswith(" 1.8") and source["vgain_a_3"].endswith(" 1.8")
-    assert source["vgain_a_4"].endswith(" 0")
-    # +20 mV of offset makes the p-side device 20 mV stronger
-    assert f"alter {bench.SHIFTED_DEVICE} = delvto_before - 2.000000000e-02" in lines
     # channel A gets the base MIM less 2 %, so none at all
     assert not any(line.startswith("xadded_a") for line in lines)
     assert sum(line.startswith("xadded_b") for line in lines) == 2
+    commands = bench.pass_commands(bench.Schedule((3, 2)), TrimCodes(offset_a=5), bench.first_brackets(20.0, -2.0),
+                                   85.0, 1.9)
+    assert commands[0] == "option temp=85.0"
+    assert "alter vsupply dc=1.9" in commands and "alter vbench dc=1.9" in commands
+    assert "alter voffset_raise_a_2 dc=1" in commands and "alter voffset_raise_a_1 dc=0" in commands
+    assert "alter vbracket_centre_a dc=-2.000000000e-02" in commands
+    assert commands[-1].startswith("tran ") and commands[-1].endswith(" uic")
+
+
+class FakeSession:
+    def __init__(self, delvto=1.25e-3):
+        self.delvto = delvto
+        self.commands = []
+        self.output = []
+
+    def command(self, text):
+        self.commands.append(text)
+        if text.startswith(f"alter {bench.SHIFTED_DEVICE} = "):
+            self.delvto = float(text.split(" = ")[1])
+        return []
+
+    def circuit(self, lines):
+        self.lines = lines
+
+    def value(self, expression):
+        return self.delvto
+
+
+def test_start_shifts_channel_a_input_device(monkeypatch, tmp_path):
+    fake = FakeSession()
+    monkeypatch.setattr(bench, "Session", lambda log: fake)
+    paths = (tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path / "kit.spice")
+    bench.Bench(tmp_path, paths, 20.0, 2.0).start(None)
+    # +20 mV of offset makes the p-side device 20 mV stronger, on top of its mismatch draw
+    assert fake.delvto == pytest.approx(1.25e-3 - 20e-3)
+    assert "set num_threads=1" in fake.commands
+
+
+def test_start_fails_when_the_shift_does_not_hold(monkeypatch, tmp_path):
+    fake = FakeSession()
+    fake.command = lambda text: fake.commands.append(text) or []
+    monkeypatch.setattr(bench, "Session", lambda log: fake)
+    paths = (tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path / "kit.spice")
+    with pytest.raises(bench.BenchError, match="delvto"):
+        bench.Bench(tmp_path, paths, 20.0, 2.0).start(None)
 
 
 # the command
@@ -346,27 +372,25 @@ class ModelPair:
             offset += self.drift_mv
         half = self.half_spans[index] / (1 + (codes.gains[index] - 32) * self.gain_step)
         centre = -1e-3 * offset
-        return bench.Transitions(centre, centre + half, centre - half)
+        return bench.Transitions(centre, centre + half)
 
-    def simulate(self, session, tag, codes, brackets, runs):
-        self.calls.append((tag, codes, brackets))
-        results = []
-        for temp, _ in runs:
-            pair = {}
-            missed = []
-            for channel in bench.CHANNELS:
-                found = self.transitions(channel, codes, temp)
-                bracket = brackets[channel]
-                expected = (bracket.centre, found.centre + bracket.upper, found.centre - bracket.lower)
-                for phase, value, guess, width in zip(bench.PHASES, (found.centre, found.upper, found.lower),
-                                                      expected, bracket.widths):
-                    if abs(value - guess) > width:
-                        missed.append((channel, phase))
-                pair[channel] = found
-            if missed:
-                raise bench.BracketError(f"{tag} missed {missed}", missed)
-            results.append(pair)
-        return results
+    def simulate(self, bench_self, tag, codes, brackets, temp, vdd):
+        self.calls.append((tag, codes, brackets, temp, vdd))
+        pair = {}
+        missed = []
+        for channel in bench.CHANNELS:
+            found = self.transitions(channel, codes, temp)
+            bracket = brackets[channel]
+            # the upper search starts from the centre that the same pass found
+            expected = (bracket.centre, found.centre + bracket.half_span)
+            for phase, value, guess, width in zip(bench.PHASES, (found.centre, found.upper), expected,
+                                                  bracket.widths):
+                if abs(value - guess) > width:
+                    missed.append((channel, phase))
+            pair[channel] = found
+        if missed:
+            raise bench.BracketError(f"{tag} missed {missed}", missed)
+        return pair
 
 
 def run_model(monkeypatch, tmp_path, model, pre_offset_mv, pre_gain_pct, temp="85"):
@@ -377,9 +401,8 @@ def run_model(monkeypatch, tmp_path, model, pre_offset_mv, pre_gain_pct, temp="8
                         ("SIGNOFF_PRE_GAIN_PCT", str(pre_gain_pct)), ("SIGNOFF_TEMP", temp),
                         ("SIGNOFF_VDD", "1.9")):
         monkeypatch.setenv(name, value)
-    monkeypatch.setattr(bench.Bench, "simulate",
-                        lambda session, tag, codes, brackets, runs: model.simulate(session, tag, codes,
-                                                                                   brackets, runs))
+    monkeypatch.setattr(bench.Bench, "start", lambda bench_self, log: None)
+    monkeypatch.setattr(bench.Bench, "simulate", lambda bench_self, *arguments: model.simulate(bench_self, *arguments))
     bench.run()
 
 
@@ -391,10 +414,11 @@ def printed(text):
 def test_procedure_on_a_model_pair(monkeypatch, tmp_path, capsys, pre_offset_mv, pre_gain_pct):
     half_b = bench.EXPECTED_HALF_SPAN + 1.5e-3
     half_a = half_b * 1.02 / (1.02 + pre_gain_pct / 100)
-    model = ModelPair((pre_offset_mv + 2.4, 2.4), (half_a, half_b), drift_mv=0.2)
+    model = ModelPair((pre_offset_mv + 1.2, 1.2), (half_a, half_b), drift_mv=0.2)
     run_model(monkeypatch, tmp_path, model, pre_offset_mv, pre_gain_pct)
     figures = printed(capsys.readouterr().out)
     assert [call[0] for call in model.calls] == ["first", "second", "residual"]
+    assert [call[3:] for call in model.calls] == [(27.0, 1.8), (27.0, 1.8), (85.0, 1.9)]
     assert figures["pre_offset_measured_mv"] == pytest.approx(pre_offset_mv, rel=1e-5)
     assert figures["pre_gain_measured_pct"] == pytest.approx(100 * (half_b / half_a - 1), rel=1e-5)
     # half a step plus the drift, and the gain within half a step
@@ -404,9 +428,9 @@ def test_procedure_on_a_model_pair(monkeypatch, tmp_path, capsys, pre_offset_mv,
 
 
 def test_procedure_widens_a_missed_bracket(monkeypatch, tmp_path, capsys):
-    # channel B sits 11 mV off, outside the first bracket of 8 mV
+    # channel B sits 6 mV off, outside the first bracket of 2 mV
     half = bench.EXPECTED_HALF_SPAN
-    model = ModelPair((20.0, -11.0), (half * 1.02, half))
+    model = ModelPair((20.0, -6.0), (half * 1.02, half))
     run_model(monkeypatch, tmp_path, model, 20.0, -2.0)
     assert [call[0] for call in model.calls] == ["first", "first_wide1", "second", "residual"]
     assert "widening" in capsys.readouterr().err
