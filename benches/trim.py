@@ -11,9 +11,10 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+from waitwin import command  # noqa: E402
 from waitwin.ngspice import Session, SimulationError  # noqa: E402
 from waitwin.trim import (GAIN_NOMINAL, GAIN_STEP, OFFSET_STEP_MV, TrimCodes, TrimError,  # noqa: E402
-                          TrimPass, first_pass_codes, offset_to_pins, second_pass_codes)
+                          TrimPass, first_pass_codes, gain_bits, offset_bits, second_pass_codes)
 
 PERIOD = 1 / 120e6
 EDGE = 80e-12
@@ -146,11 +147,8 @@ def weight_wave(windows, areas):
     return points
 
 
-def select_wave(start, end=None):
-    points = [(0.0, 0.0), (start, 0.0), (start + RAMP, 1.0)]
-    if end is not None:
-        points += [(end, 1.0), (end + RAMP, 0.0)]
-    return points
+def select_wave(start):
+    return [(0.0, 0.0), (start, 0.0), (start + RAMP, 1.0)]
 
 
 def waves(schedule, brackets):
@@ -174,21 +172,6 @@ def waves(schedule, brackets):
 
 
 # trim codes to control levels
-def offset_bits(offset_code):
-    pins = offset_to_pins(offset_code)
-    magnitude = pins & 63
-    raise_bits = 0 if pins & 64 else magnitude
-    lower_bits = magnitude if pins & 64 else 0
-    return ([(raise_bits >> bit) & 1 for bit in range(6)],
-            [(lower_bits >> bit) & 1 for bit in range(6)])
-
-
-def gain_bits(gain_code):
-    if int(gain_code) != gain_code or not 0 <= gain_code <= 63:
-        raise TrimError(f"gain trim code {gain_code} is outside 0 to 63")
-    return [(int(gain_code) >> bit) & 1 for bit in range(6)]
-
-
 def code_levels(codes):
     levels = {}
     for index, channel in enumerate(CHANNELS):
@@ -373,20 +356,14 @@ def deck_text(pre_gain_pct, paths):
              f".include {kit_cells}",
              *reduced_channel(),
              "",
-             "* supply and references",
-             f"vsupply supply_source 0 {TRIM_VDD}",
-             "rsupply supply_source supply_wire 0.5",
-             "lsupply supply_wire vdd 1n",
-             f"vvrefp vrefp_source 0 {VCM + VREF / 2}",
-             "rvrefp vrefp_source vrefp_wire 1",
-             "lvrefp vrefp_wire vrefp 0.5n",
-             f"vvrefn vrefn_source 0 {VCM - VREF / 2}",
-             "rvrefn vrefn_source vrefn_wire 1",
-             "lvrefn vrefn_wire vrefn 0.5n",
-             f"vvcm vcm_source 0 {VCM}",
-             "rvcm vcm_source vcm_wire 1",
-             "lvcm vcm_wire vcm 0.5n",
-             "",
+             "* supply and references"]
+    for source, node, value, resistance, inductance in (("vsupply", "vdd", TRIM_VDD, 0.5, "1n"),
+                                                          ("vvrefp", "vrefp", VCM + VREF / 2, 1, "0.5n"),
+                                                          ("vvrefn", "vrefn", VCM - VREF / 2, 1, "0.5n"),
+                                                          ("vvcm", "vcm", VCM, 1, "0.5n")):
+        lines += [f"{source} {node}_source 0 {value}", f"r{node} {node}_source {node}_wire {resistance}",
+                  f"l{node} {node}_wire {node} {inductance}"]
+    lines += ["",
              "* decoupling of reference_decap as kit MIM: 0.4 nF between the references, 0.1 nF on vcm, 0.2 nF on vdd",
              "xdecap_vref vrefp vrefn sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=220 mult=220",
              "xdecap_vcm vcm 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=55 mult=55",
@@ -398,15 +375,11 @@ def deck_text(pre_gain_pct, paths):
              "",
              "* bench logic, on a supply that follows vdd",
              f"vbench bench 0 {TRIM_VDD}",
-             "vstart start_wave 0 pwl(0 0 1 0)",
-             "vcompare compare_wave 0 pwl(0 0 1 0)",
-             "vupper upper_wave 0 pwl(0 0 1 0)",
              "vselect_upper select_upper 0 pwl(0 0 1 0)",
-             "* gain codes are applied after the operating point, which is hard to find with held top plates",
-             "vcodes codes_on 0 pwl(0 0 0.5n 0 0.6n 1)",
-             "bstart start_source 0 v=v(bench)*v(start_wave)",
-             "bcompare compare_source 0 v=v(bench)*v(compare_wave)",
-             "bpreset_lower preset_lower_source 0 v=v(bench)*v(upper_wave)"]
+             "* gain codes come up just after power-up",
+             "vcodes codes_on 0 pwl(0 0 0.5n 0 0.6n 1)"]
+    for name, source in (("start", "start"), ("compare", "compare"), ("upper", "preset_lower")):
+        lines += [f"v{name} {name}_wave 0 pwl(0 0 1 0)", f"b{source} {source}_source 0 v=v(bench)*v({name}_wave)"]
     for channel in CHANNELS:
         lines += channel_lines(channel)
 
@@ -523,49 +496,17 @@ def trim_pass(codes, pair):
     return TrimPass(codes, (pair["a"].offset_mv, pair["b"].offset_mv), (pair["a"].gain, pair["b"].gain), ())
 
 
-def environment_number(name):
-    text = os.environ.get(name)
-    if text is None:
-        raise BenchError(f"{name} is not set")
-    try:
-        value = float(text)
-    except ValueError:
-        raise BenchError(f"{name} = {text!r} is not a number") from None
-    if not math.isfinite(value):
-        raise BenchError(f"{name} = {text!r} is not finite")
-    return value
-
-
-def environment_path(name, folder=False):
-    text = os.environ.get(name)
-    if not text:
-        raise BenchError(f"{name} is not set")
-    path = Path(text)
-    if not (path.is_dir() if folder else path.is_file()):
-        raise BenchError(f"{name} = {text} is not a {'folder' if folder else 'file'}")
-    return path.resolve()
-
-
-def kit_cells():
-    pdk = os.environ.get("PDK_ROOT")
-    if not pdk:
-        raise BenchError("PDK_ROOT is not set, so the kit's standard cells can't be found")
-    path = Path(pdk) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
-    if not path.is_file():
-        raise BenchError(f"{path} is missing")
-    return path
-
-
 def run():
-    paths = (environment_path("SIGNOFF_HEADER"), environment_path("SIGNOFF_NETLIST"), kit_cells())
-    directory = environment_path("SIGNOFF_DIR", folder=True)
-    bench = Bench(directory, paths, environment_number("SIGNOFF_PRE_OFFSET_MV"),
-                  environment_number("SIGNOFF_PRE_GAIN_PCT"))
-    temp = environment_number("SIGNOFF_TEMP")
-    vdd = environment_number("SIGNOFF_VDD")
+    paths = (command.path("SIGNOFF_HEADER"), command.path("SIGNOFF_NETLIST"), command.standard_cells())
+    directory = command.path("SIGNOFF_DIR", folder=True)
+    bench = Bench(directory, paths, command.number("SIGNOFF_PRE_OFFSET_MV"), command.number("SIGNOFF_PRE_GAIN_PCT"))
+    temp = command.number("SIGNOFF_TEMP")
+    vdd = command.number("SIGNOFF_VDD")
     # a mismatch sample adds the comparator's own offset to the applied one
     centre_width = MISMATCH_CENTRE_WIDTH if os.environ.get("SIGNOFF_SEED") else FIRST_CENTRE_WIDTH
 
+    # ngspice writes its model checks to the working folder
+    os.chdir(directory)
     with open(directory / "trim.log", "w") as log:
         bench.start(log)
 
@@ -590,36 +531,23 @@ def run():
         offset_residual, gain_residual = pair_figures(residual["a"], residual["b"])
 
     usage = resource.getrusage(resource.RUSAGE_SELF)
-    figures = [
-        ("pre_offset_measured_mv", pre_offset),
-        ("pre_gain_measured_pct", pre_gain),
-        ("first_offset_trim_a", codes.offset_a),
-        ("first_gain_trim_a", codes.gain_a),
-        ("first_offset_trim_b", codes.offset_b),
-        ("first_gain_trim_b", codes.gain_b),
-        ("first_offset_residual_mv", second_offset),
-        ("first_gain_residual_pct", second_gain),
-        ("offset_trim_a", final_codes.offset_a),
-        ("gain_trim_a", final_codes.gain_a),
-        ("offset_trim_b", final_codes.offset_b),
-        ("gain_trim_b", final_codes.gain_b),
-        ("offset_a_mv", residual["a"].offset_mv),
-        ("offset_b_mv", residual["b"].offset_mv),
-        ("span_a_mv", 1e3 * residual["a"].span),
-        ("span_b_mv", 1e3 * residual["b"].span),
-        ("passes", bench.passes),
-        ("cpu_s", usage.ru_utime + usage.ru_stime),
-        ("offset_residual_mv", offset_residual),
-        ("gain_residual_pct", gain_residual),
-    ]
-    for name, value in figures:
+    figures = {"pre_offset_measured_mv": pre_offset, "pre_gain_measured_pct": pre_gain}
+    for label, trimmed in (("first_", codes), ("", final_codes)):
+        for name in ("offset_a", "gain_a", "offset_b", "gain_b"):
+            figures[f"{label}{name.replace('_', '_trim_')}"] = getattr(trimmed, name)
+    figures.update(first_offset_residual_mv=second_offset, first_gain_residual_pct=second_gain,
+                   offset_a_mv=residual["a"].offset_mv, offset_b_mv=residual["b"].offset_mv,
+                   span_a_mv=1e3 * residual["a"].span, span_b_mv=1e3 * residual["b"].span, passes=bench.passes,
+                   cpu_s=usage.ru_utime + usage.ru_stime, offset_residual_mv=offset_residual,
+                   gain_residual_pct=gain_residual)
+    for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
 
 
 def main():
     try:
         run()
-    except (TrimError, SimulationError) as error:
+    except (TrimError, SimulationError, command.CommandError) as error:
         print(f"trim bench: {error}", file=sys.stderr)
         return 1
     return 0

@@ -394,6 +394,7 @@ class ModelPair:
 
 
 def run_model(monkeypatch, tmp_path, model, pre_offset_mv, pre_gain_pct, temp="85"):
+    monkeypatch.chdir(tmp_path)
     header = tmp_path / "header.spice"
     header.write_text("* header\n")
     for name, value in (("SIGNOFF_DIR", str(tmp_path)), ("SIGNOFF_HEADER", str(header)),

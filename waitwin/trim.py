@@ -55,6 +55,20 @@ def offset_to_pins(offset_code):
     return sign | abs(offset_code)
 
 
+def offset_bits(offset_code):
+    # raise and lower control bits, bit 0 first
+    pins = offset_to_pins(offset_code)
+    raise_bits = 0 if pins & 64 else pins & 63
+    lower_bits = pins & 63 if pins & 64 else 0
+    return [(raise_bits >> bit) & 1 for bit in range(6)], [(lower_bits >> bit) & 1 for bit in range(6)]
+
+
+def gain_bits(gain_code):
+    if int(gain_code) != gain_code or not 0 <= gain_code <= GAIN_MAX:
+        raise TrimError(f"gain trim code {gain_code} is outside 0 to 63")
+    return [(int(gain_code) >> bit) & 1 for bit in range(6)]
+
+
 def pins_to_offset(pins):
     pins = int(pins)
     if not 0 <= pins <= 127:
