@@ -425,7 +425,8 @@ class Bench:
         before = self.session.value(SHIFTED_DEVICE)
         self.session.command(f"alter {SHIFTED_DEVICE} = {before - 1e-3 * self.pre_offset_mv:.9e}")
         after = self.session.value(SHIFTED_DEVICE)
-        if abs(after - before + 1e-3 * self.pre_offset_mv) > 1e-9:
+        # ngspice prints six digits
+        if abs(after - before + 1e-3 * self.pre_offset_mv) > 1e-6 * max(1.0, abs(after)):
             raise BenchError(f"delvto of channel A's input device reads {after} after the shift, {before} before")
         self.session.command("save time v(vdd) " + " ".join(f"v(level_{channel}) v(decision_{channel})"
                                                             for channel in CHANNELS))
