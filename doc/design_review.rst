@@ -72,8 +72,9 @@ schematic, unless a row says otherwise.
      - The trim rows added the pre-trim mismatch as an ideal source, so nothing drifted.
      - The trim bench shifts the threshold of one input device of channel A's comparator and adds
        MIM capacitance on A's top plates.
-     - offset_residual and gain_residual rows. The comparator_drift and trim_mismatch rows are not
-       built yet and stand in signoff/pending.
+     - offset_residual and gain_residual rows, and trim_mismatch_offset and trim_mismatch_gain
+       (five samples at tt). The comparator_drift row is not built yet and stands in
+       signoff/pending.
    * - R10
      - serious
      - A model with identical channels shows no interleave spur.

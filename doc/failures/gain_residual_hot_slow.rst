@@ -10,5 +10,12 @@ gain_trim_switch. Its 1 um lvt devices give about 11 kohm at ss (ron_switch.csv)
 bottom plate of a selected gain capacitor (174 fF for bit 5) follows each top-plate step and
 relaxes back to vcm with a time constant near 2 ns, a tail that depends on the gain code and on
 temperature. The same tail is a likely reason why the first DAC step at ss is not settled at its
-strobe in conversion_time. It is not isolated or fixed yet, and the gain_residual and
-conversion_time rows stand in signoff/pending.
+strobe in conversion_time.
+
+The vcm leg now scales with its capacitor, one dac_switch leg set per 27.2 gain units, so every
+gain bit relaxes with the DAC's own time constant. The one-session trim bench at ss, 1.7 V, 85 C
+with +20 mV and +2 % then gave a gain residual of -0.029 % and an offset residual of -0.079 mV
+(``signoff sim signoff/waitwin.toml trim --corner ss``, commit 87ab2a9, schematic). A's gain
+code was 15 against 14 in the earlier run, so the channels still differ by as many gain codes.
+The bench itself changed in the same step (one session, span from the centre and upper
+transitions), so the two runs are not a strict comparison of the leg alone.

@@ -31,13 +31,15 @@ schematic with estimated wire loads. Nothing is extracted yet.
 | power at 20 MS/s, reference charge included | 1.2 mW | 0.69 mW, printed by the first of two passes in that run, whose second pass left the row without a value | converter_gates, tt |
 | sampling-instant skew, mean ± 3 sigma of 30 mismatch samples | ±10 ps | -2.7 to 2.7, -5.9 to 7.1, -2.4 to 2.3 ps | skew, tt, ss, ff |
 | conversion time | 100 ns | unmet: the first DAC step is not settled to 0.25 LSB at its strobe (100.0 and 98.0 ns with needs capped at their windows) | conversion_time, ss at 0 and 85 C, `signoff sim` after the CI run |
-| offset residual after trim | ±1.56 mV | 0.035 and 0.096 mV in two runs by hand | trim, tt and ss |
-| gain residual after trim | ±0.15 % | 0.012 and 0.556 % in two runs by hand (unmet) | trim, tt and ss |
+| offset residual after trim | ±1.56 mV | -0.43, -0.08 and -0.22, 0.91 mV at the points below | trim, `signoff sim` |
+| gain residual after trim | ±0.15 % | 0.071, -0.029 and -0.022, -0.039 % at the points below | trim, `signoff sim` |
 | SNDR, model agreement, interleave spur | | not measured: the model is not built | |
 
-The trim figures come from runs of benches/trim.py made by hand before the comparator's
-set-reset latch was buffered, because a trim run needs about 25 CPU minutes and sign-off gives
-it 2. Every unmet or unbuilt item stands in signoff/pending with its reason.
+The trim figures come from `signoff sim signoff/waitwin.toml trim` at single points (commits
+87ab2a9 and 76b3adc, schematic), not from the CI run: tt at 0 C with +20 mV and +2 %, ss at 85 C
+with +20 mV and +2 % and with -20 mV and -2 %, and ff at 85 C with +20 mV and +2 %. A trim run
+takes 7 to 9 CPU minutes, so the 24 runs of the two rows need about three times their share.
+Every unmet or unbuilt item stands in signoff/pending with its reason.
 
 ## Set-up and use
 
@@ -80,6 +82,34 @@ corrects the remaining error.
     python3 -m waitwin.trim record.txt --codes 0 32 0 32
 
 A record holds one sample a line, `channel code`, in time order.
+
+### Trim bench
+
+benches/trim.py runs the procedure's own code choice (`first_pass_codes`, `second_pass_codes`)
+against both channels on transistors, in one ngspice session driven through ngspice's shared
+library. The deck holds both channels with their sample drivers, bootstrap switches, arrays, trim
+switches, comparators and strobe drivers, and the reference decoupling. DAC bits 7 to 0 stay at
+vcm throughout, so each side's bottom plates of those bits share one dac_switch of 255 units. The
+bench clock reaches the drivers through 50 ohm, without the clock buffer, which sets no
+transition. The pre-trim offset is a threshold shift of channel A's comparator input device
+xinput_p, and the pre-trim gain error is added MIM on A's top plates over a base of 2 % on both
+channels.
+
+Each pass is one transient from power-up. A slot is two clock periods: the input is sampled on
+one rising edge and compared on the next, and the bench then steps the input by half its last
+step towards the transition. The centre transition gives the offset, and the transition with
+bit 8 switched gives half the span. Every transition is found to within 20 uV, so the residuals
+are resolved to 0.04 mV and 0.01 %, under a tenth of a trim step. A transition outside its
+bracket widens that bracket fourfold, twice at most, and the run then fails.
+
+| Pass | Temperature and supply | Trim codes |
+|---|---|---|
+| first | 27 C, 1.8 V | offset 0, gain 32 on both channels |
+| second | 27 C, 1.8 V | from `first_pass_codes` |
+| residual | the run's temperature and the corner's supply | from `second_pass_codes` |
+
+The bench prints offset_residual_mv and gain_residual_pct (A minus B), the codes of both passes,
+the transitions of the residual pass, passes and cpu_s.
 
 ## Layout of the repository
 
