@@ -31,8 +31,8 @@ schematic with estimated wire loads. Nothing is extracted yet.
 | power at 20 MS/s, reference charge included | 1.2 mW | 0.69 mW, printed by the first of two passes in that run, whose second pass left the row without a value | converter_gates, tt |
 | sampling-instant skew, mean ± 3 sigma of 30 mismatch samples | ±10 ps | -2.7 to 2.7, -5.9 to 7.1, -2.4 to 2.3 ps | skew, tt, ss, ff |
 | conversion time | 100 ns | unmet: the first DAC step is not settled to 0.25 LSB at its strobe (100.0 and 98.0 ns with needs capped at their windows) | conversion_time, ss at 0 and 85 C, `signoff sim` after the CI run |
-| offset residual after trim | ±1.56 mV | -0.43, -0.08 and -0.22, 0.91 mV at the points below | trim, `signoff sim` |
-| gain residual after trim | ±0.15 % | 0.071, -0.029 and -0.022, -0.039 % at the points below | trim, `signoff sim` |
+| offset residual after trim | ±1.56 mV | -0.43, -0.08 and -0.22, 0.91 mV at the points below, and 0.89 mV at ff, 0 C, -20 mV, -2 % | trim, `signoff sim` |
+| gain residual after trim | ±0.15 % | 0.071, -0.029 and -0.022, -0.039 % at the points below, and -0.200 % at ff, 0 C, -20 mV, -2 % (unmet) | trim, `signoff sim` |
 | SNDR, model agreement, interleave spur | | not measured: the model is not built | |
 
 The trim figures come from `signoff sim signoff/waitwin.toml trim` at single points (commits
