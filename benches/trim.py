@@ -134,8 +134,7 @@ def steps_for(half_width):
 def pulse_wave(windows, delay=CONTROL_DELAY):
     points = [(0.0, 0.0)]
     for start, end in sorted(windows):
-        points += [(start + delay, 0.0), (start + delay + EDGE, 1.0),
-                   (end + delay, 1.0), (end + delay + EDGE, 0.0)]
+        points += [(start + delay, 0.0), (start + delay + EDGE, 1.0), (end + delay, 1.0), (end + delay + EDGE, 0.0)]
     return points
 
 
@@ -145,10 +144,6 @@ def weight_wave(windows, areas):
         height = STATE_CAP * area / (end - start - RAMP)
         points += [(start, 0.0), (start + RAMP, height), (end - RAMP, height), (end, 0.0)]
     return points
-
-
-def select_wave(start):
-    return [(0.0, 0.0), (start, 0.0), (start + RAMP, 1.0)]
 
 
 def waves(schedule, brackets):
@@ -161,7 +156,7 @@ def waves(schedule, brackets):
         "start": pulse_wave([schedule.start_window(slot) for slot in slots]),
         "compare": pulse_wave([warm_up] + compare),
         "upper": pulse_wave([schedule.compare_window(slot) for slot in phase_slots["upper"]]),
-        "select_upper": select_wave(schedule.phase_start("upper")),
+        "select_upper": [(0.0, 0.0), (schedule.phase_start("upper"), 0.0), (schedule.phase_start("upper") + RAMP, 1.0)],
     }
     for channel in CHANNELS:
         for phase, width in zip(PHASES, brackets[channel].widths):
