@@ -270,22 +270,28 @@ def next_bracket(measured, old_codes, new_codes, channel, drift=0.0):
 
 # deck
 def reduced_channel():
-    # bits 7 to 0 stay at vcm throughout, so their bottom plates share one switch of their summed units
+    # bits 7 to 0 stay at vcm throughout, so their bottom plates share the 256-unit switch size
+    renamed = {".subckt sampling_dac ": ".subckt trim_sampling_dac ", ".subckt channel ": ".subckt trim_channel ",
+               ".ends channel": ".ends trim_channel"}
     lines, removed = [], 0
     for line in (ROOT / "cells" / "channel.spice").read_text().splitlines():
         if re.match(r"xswitch_[pn][0-7] ", line):
             removed += 1
             continue
-        if line.startswith(".subckt channel "):
-            line = line.replace(".subckt channel ", ".subckt trim_channel ")
-        elif line.startswith("xarray "):
+        for old, new in renamed.items():
+            if line.startswith(old):
+                line = line.replace(old, new)
+        if line.startswith("xarray "):
             line = re.sub(r"\bbottom_([pn])[0-7]\b", r"bottom_\1_idle", line)
-        elif line.startswith(".ends"):
-            lines += ["xswitch_p_idle raise_7 lower_7 bottom_p_idle vrefp vrefn vcm vdd vss dac_switch units=255",
-                      "xswitch_n_idle lower_7 raise_7 bottom_n_idle vrefp vrefn vcm vdd vss dac_switch units=255"]
-            line = ".ends trim_channel"
+        elif line.startswith("xsampling_dac "):
+            line = re.sub(r" sampling_dac$", " trim_sampling_dac", line)
+        elif line.startswith(".ends sampling_dac"):
+            lines += ["xswitch_p_idle raise_7 lower_7 bottom_p_idle vrefp vrefn vcm vdd vss dac_switch_256",
+                      "xswitch_n_idle lower_7 raise_7 bottom_n_idle vrefp vrefn vcm vdd vss dac_switch_256"]
+            line = ".ends trim_sampling_dac"
         lines.append(line)
-    if removed != 16 or sum(line.count("_idle ") for line in lines if line.startswith("xarray ")) != 16:
+    if removed != 16 or sum(line.count("_idle ") for line in lines if line.startswith("xarray ")) != 16 \
+            or not any(line.endswith(" trim_sampling_dac") for line in lines):
         raise BenchError("cells/channel.spice no longer has the DAC switches and array ports this bench reduces")
     return lines
 

@@ -240,10 +240,11 @@ def test_weight_moves_the_state_by_the_step():
 # deck
 def test_reduced_channel_keeps_the_trim_wiring():
     lines = bench.reduced_channel()
-    assert lines[0].startswith("* channel") and lines[1].startswith(".subckt trim_channel ")
+    assert any(line.startswith(".subckt trim_sampling_dac ") for line in lines)
+    assert any(line.startswith(".subckt trim_channel ") for line in lines)
     switches = [line for line in lines if line.startswith("xswitch_")]
     assert len(switches) == 4
-    assert sum("units=255" in line for line in switches) == 2
+    assert sum(line.startswith("xswitch_p_idle ") or line.startswith("xswitch_n_idle ") for line in switches) == 2
     assert sum(line.startswith("xoffset_") for line in lines) == 12
     assert sum(line.startswith("xgain_") for line in lines) == 12
     array = next(line for line in lines if line.startswith("xarray "))
