@@ -34,4 +34,11 @@ The cause is not isolated. With -2 % channel A carries no added MIM and 23 more 
 selected than B, so a top-plate parasitic that moves with temperature and supply (junctions of
 the bootstrap and gain-trim switches, the comparator's input capacitance) weighs differently in
 the two channels. The span is found from the centre and upper transitions, so a shift of the
-upper transition alone enters the figure in full. The row stands in signoff/pending.
+upper transition alone enters the figure in full.
+
+The measurement itself repeats less well than its 20 uV resolution. In mismatch sample 5 at tt,
+0 C, +20 mV, +2 % channel B's upper transition moved by more than 0.3 mV (about 0.08 % of the
+span) between the first and second pass with the same codes and conditions, and that sample left
+0.161 % after 0.044 % at 27 C. At tt the first pass also gave 1.949 % and 1.884 % of pre-trim
+gain error with a centre search of 9 and of 8 steps. The gain_residual and trim_mismatch_gain
+rows stand in signoff/pending.

@@ -33,7 +33,7 @@ schematic with estimated wire loads. Nothing is extracted yet.
 | conversion time | 100 ns | unmet: the first DAC step is not settled to 0.25 LSB at its strobe (100.0 and 98.0 ns with needs capped at their windows) | conversion_time, ss at 0 and 85 C, `signoff sim` after the CI run |
 | offset residual after trim | ±1.56 mV | -0.43, -0.08 and -0.22, 0.91 mV at the points below, and 0.89 mV at ff, 0 C, -20 mV, -2 % | trim, `signoff sim` |
 | gain residual after trim | ±0.15 % | 0.071, -0.029 and -0.022, -0.039 % at the points below, and -0.200 % at ff, 0 C, -20 mV, -2 % (unmet) | trim, `signoff sim` |
-| trim_mismatch_offset and trim_mismatch_gain, tt, 0 C, +20 mV, +2 % | ±1.56 mV, ±0.15 % | -0.061, 0.086, -0.728 mV and 0.049, -0.024, 0.081 % for samples 1 to 3 | trim, signoff's sample decks, commit 76b3adc |
+| trim_mismatch_offset and trim_mismatch_gain, tt, 0 C, +20 mV, +2 % | ±1.56 mV, ±0.15 % | -0.061, 0.086, -0.728, -0.082 mV and 0.049, -0.024, 0.081, 0.161 % (unmet) for samples 1, 2, 3 and 5 | trim, signoff's sample decks, commit 76b3adc |
 | SNDR, model agreement, interleave spur | | not measured: the model is not built | |
 
 The trim figures come from `signoff sim signoff/waitwin.toml trim` at single points (commits
