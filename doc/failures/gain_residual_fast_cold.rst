@@ -42,3 +42,10 @@ span) between the first and second pass with the same codes and conditions, and 
 0.161 % after 0.044 % at 27 C. At tt the first pass also gave 1.949 % and 1.884 % of pre-trim
 gain error with a centre search of 9 and of 8 steps. The gain_residual and trim_mismatch_gain
 rows stand in signoff/pending.
+
+The same ff point with its residual pass at 27 C and 1.8 V (the trim conditions, same codes,
+benches/trim.py run on signoff's ff deck at commit b7bf1c5) gave -0.337 % and 0.015 mV, where
+about +0.06 % was expected from the second pass. The error is therefore already present at the
+trim conditions and is not drift. The span measurement of the bench is the prime suspect
+(comparator memory with no conditioning strobe, or tracking after the 0.4 V step into the upper
+search), and it must be fixed before these rows can be judged.
