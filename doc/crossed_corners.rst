@@ -1,0 +1,67 @@
+Crossed corners
+===============
+
+Sign-off runs the three corners of the limits file. The specification's ranges also allow
+process, supply, temperature and passives to fall the other way, so each block's shortest
+bench was run once at the five crossed corners below, outside sign-off, by ``make crossed``
+(configuration ``corners/crossed.toml``, logs in ``build/crossed``). The runs were made on
+commit 7919d96 with the extracted array, and without mismatch.
+
+.. list-table:: Crossed corners
+   :header-rows: 1
+
+   * - Name
+     - Process
+     - Supply
+     - Temperature
+     - Resistors and capacitors
+   * - ss_hot_high_supply
+     - ss
+     - 1.9 V
+     - 85 C
+     - high
+   * - ff_hot_low_supply
+     - ff
+     - 1.7 V
+     - 85 C
+     - low
+   * - ff_cold
+     - ff
+     - 1.9 V
+     - 0 C
+     - low
+   * - ss_passives_low
+     - ss
+     - 1.7 V
+     - 0 C
+     - low
+   * - ff_passives_high
+     - ff
+     - 1.9 V
+     - 85 C
+     - high
+
+.. list-table:: Results
+   :header-rows: 1
+
+   * - Bench (blocks)
+     - Figure and limit
+     - Result
+   * - converter (every analog block, logic through d_cosim)
+     - max_error_lsb, 1 LSB
+     - met at every crossed corner: 0.71, 0.93, 0.84, 0.77 and 0.78 LSB in the order above
+   * - device_stress (bootstrap_switch, sample_driver, clock_buffer), 0 and 85 C
+     - 1.8 V devices 1.95 V, thick devices 5.0 V, junctions 0.3 V
+     - missed at ss_hot_high_supply, 85 C (1.958 V on a 1.8 V device, 2 of 10 runs outside),
+       met elsewhere; thick devices at most 3.29 V, junctions at most 0.24 V
+   * - skew at the trimmed gain codes (sampling network)
+     - skew_ps, 3 ps
+     - missed: up to 10.2 ps at ss_passives_low with A at code 13, 5.4 ps at
+       ss_hot_high_supply with A at code 51
+   * - comparator_drift (comparator), no mismatch
+     - both comparators decide and their offsets bisect
+     - 0 to 10 uV at every crossed corner, which shows only that the comparator works there
+
+The comparator's drift needs mismatch samples, and the array alone sees only the capacitor
+corner, whose two ends the signed-off corners already reach. The missed figures stand in
+signoff/pending under crossed_corners.
