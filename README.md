@@ -95,7 +95,7 @@ benches/trim.py runs the procedure's own code choice (`first_pass_codes`, `secon
 against both channels on transistors, in one ngspice session driven through ngspice's shared
 library. The deck holds both channels with their sample drivers, bootstrap switches, arrays, trim
 switches, comparators and strobe drivers, and the reference decoupling. DAC bits 7 to 0 stay at
-vcm throughout, so each side's bottom plates of those bits share one dac_switch of 255 units. The
+vcm throughout, so each side's bottom plates of those bits share one dac_switch_256. The
 bench clock reaches the drivers through 50 ohm, without the clock buffer, which sets no
 transition. The pre-trim offset is a threshold shift of channel A's comparator input device
 xinput_p, and the pre-trim gain error is added MIM on A's top plates over a base of 2 % on both
