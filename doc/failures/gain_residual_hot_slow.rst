@@ -21,7 +21,7 @@ The bench itself changed in the same step (one session, span from the centre and
 transitions), so the two runs are not a strict comparison of the leg alone.
 
 With the scaled legs conversion_time is met on the extracted array at ss, 1.7 V: 84.3 ns at 0 C
-(``signoff sim signoff/waitwin.toml conversion_time --corner ss --at temp=0``, commit f0a7b36)
+(``signoff sim signoff/waitwin.toml conversion_time --corner ss --at temp=0``, commit 5d1e78a)
 and 79.9 ns at 85 C (the same with ``--at temp=85``, commit 7919d96), against 100 ns, where the
 first cut's DAC step had not settled at its strobe. That confirms the leg as the cause of the
 unmet conversion time.
