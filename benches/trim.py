@@ -39,7 +39,7 @@ SHIFTED_DEVICE = "@m.xchannel_a.xcomparator.xinput_p.msky130_fd_pr__nfet_01v8[de
 RESOLUTION = 20e-6
 FIRST_CENTRE_WIDTH = 2e-3
 MISMATCH_CENTRE_WIDTH = 16e-3
-FIRST_SPAN_WIDTH = 2e-3
+FIRST_SPAN_WIDTH = 8e-3
 STEP_UNCERTAINTY = 0.1
 MIN_CENTRE_WIDTH = 0.5e-3
 MIN_SPAN_WIDTH = 0.3e-3
@@ -47,8 +47,9 @@ DRIFT_WIDTH = 2e-3
 RETRY_WIDENING = 4
 RETRIES = 2
 
-# channel B's half span at the nominal gain code with the base MIM
-EXPECTED_HALF_SPAN = 0.399
+# channel B's half span at the nominal gain code with the base MIM on the drawn array: the converter
+# bench's gain gives 0.386 V at tt, 0.388 V at ss and 0.382 V at ff, inside the first span bracket
+EXPECTED_HALF_SPAN = 0.386
 
 # slot timing: a slot is two clock cycles, sample on the first rising edge and strobe on the next
 FIRST_SAMPLE = 4
