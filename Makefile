@@ -41,7 +41,7 @@ crossed: rtl layout
 	mkdir -p build/crossed
 	status=0; \
 	for bench in skew comparator_drift device_stress converter; do \
-		signoff sim corners/crossed.toml $$bench --corner $(CROSSED_CORNERS) --samples 0 -j $(CORES) \
+		signoff sim offline/crossed.toml $$bench --corner $(CROSSED_CORNERS) --samples 0 -j $(CORES) \
 			> build/crossed/$$bench.log 2>&1 || status=1; \
 		cat build/crossed/$$bench.log; \
 	done; \

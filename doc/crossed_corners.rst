@@ -4,7 +4,7 @@ Crossed corners
 Sign-off runs the three corners of the limits file. The specification's ranges also allow
 process, supply, temperature and passives to fall the other way, so each block's shortest
 bench was run once at the five crossed corners below, outside sign-off, by ``make crossed``
-(configuration ``corners/crossed.toml``, logs in ``build/crossed``). The runs were made on
+(configuration ``offline/crossed.toml``, logs in ``build/crossed``). The runs were made on
 commit 7919d96 with the extracted array, and without mismatch.
 
 .. list-table:: Crossed corners

@@ -61,6 +61,8 @@ On a fresh machine, these two commands do all the set-up and run the work:
 `make signoff` runs the whole sign-off (`signoff run signoff/waitwin.toml`), as CI does in
 `.ci/run`. `make layout` draws the capacitor array, and `signoff run signoff/cdac_array.toml`
 signs it off on its own with DRC, LVS, extraction and its bit-weight row (doc/cdac_array.rst).
+`make crossed` runs each block's shortest bench at the crossed corners of doc/crossed_corners.rst,
+outside sign-off.
 
 ## Ports
 
@@ -129,4 +131,5 @@ the transitions of the residual pass, passes and cpu_s.
 | signoff/ | sign-off configuration, the locked limits and the open items |
 | tests/ | pytest tests, tests/faults/ (planted faults) |
 | layout/ | gdstk script of the capacitor array and the script of its image |
-| doc/ | design review table, the array layout and design-failure notes |
+| offline/ | configurations run by hand outside sign-off: the crossed corners (`make crossed`) and the trim bench |
+| doc/ | design review table, the array layout, crossed corners, sign-off CPU time and design-failure notes |
