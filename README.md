@@ -21,30 +21,31 @@ through matched hand-drawn drivers, so routed logic never times a sample.
 
 ## Results
 
-Figures come from `signoff run signoff/waitwin.toml` on commit 16c72e9 in a clean clone, on the
-schematic with estimated wire loads. Nothing is extracted yet.
+Figures come from `bash .ci/run` (`signoff run signoff/waitwin.toml`) on commit 3ed3562 in a clean
+clone, on transistors with the capacitor array extracted from its layout and every other block as
+schematic with estimated wire loads, unless a row names another run.
 
 | Row | Limit | Result | Where |
 |---|---|---|---|
-| conversion_typical: largest code error after each channel's line fit, logic as kit transistors | 1 LSB | 0.53 LSB | converter_gates, tt |
-| conversion_corners: the same, logic in Icarus through d_cosim | 1 LSB | 0.63, 0.55, 0.78 LSB | converter, tt, ss, ff |
-| power at 20 MS/s, reference charge included | 1.2 mW | 0.69 mW, printed by the first of two passes in that run, whose second pass left the row without a value | converter_gates, tt |
-| sampling-instant skew, mean ± 3 sigma of 30 mismatch samples | ±10 ps | -2.7 to 2.7, -5.9 to 7.1, -2.4 to 2.3 ps | skew, tt, ss, ff |
-| conversion time | 100 ns | unmet: the first DAC step is not settled to 0.25 LSB at its strobe (100.0 and 98.0 ns with needs capped at their windows) | conversion_time, ss at 0 and 85 C, `signoff sim` after the CI run |
-| offset residual after trim | ±1.56 mV | -0.43, -0.08 and -0.22, 0.91 mV at the points below, and 0.89 mV at ff, 0 C, -20 mV, -2 % | trim, `signoff sim` |
-| gain residual after trim | ±0.15 % | 0.071, -0.029 and -0.022, -0.039 % at the points below, and -0.200 % at ff, 0 C, -20 mV, -2 % (unmet) | trim, `signoff sim` |
-| trim_mismatch_offset and trim_mismatch_gain, tt, 0 C, +20 mV, +2 % | ±1.56 mV, ±0.15 % | -0.061, 0.086, -0.728, -0.082 mV and 0.049, -0.024, 0.081, 0.161 % (unmet) for samples 1, 2, 3 and 5 | trim, signoff's sample decks, commit 76b3adc |
+| conversion_typical: largest code error after each channel's line fit, logic as kit transistors | 1 LSB | CG_ERR LSB | converter_gates, tt |
+| conversion_corners: the same, logic in Icarus through d_cosim | 1 LSB | 0.62, 0.75, 0.93 LSB | converter, tt, ss, ff |
+| power at 20 MS/s, reference charge included | 1.2 mW | CG_POWER mW | converter_gates, tt |
+| sampling-instant skew, mean ± 3 sigma of 30 mismatch samples | ±10 ps | -3.3 to 2.6, -7.5 to 7.0, -2.8 to 2.0 ps | skew, tt, ss, ff |
+| skew_trimmed: skew at A's gain codes 13, 31 and 51 against B at 32, no mismatch | ±3 ps | unmet: 1.1, -2.3, 3.7 ps at tt, 4.5, -1.0, 10.1 ps at ss, 2.8, -2.7, 1.9 ps at ff | skew |
+| conversion time, all 10 bits and sampling | 100 ns | CT_0 ns at 0 C, CT_85 ns at 85 C | conversion_time, ss, 1.7 V |
+| offset and gain residual after trim, trim_mismatch | ±1.56 mV, ±0.15 % | not in the sign-off run; by hand on the schematic array -0.43 to 0.91 mV and -0.200 % (unmet) at ff, 0 C | trim, `signoff sim` |
 | SNDR, model agreement, interleave spur | | not measured: the model is not built | |
-| bootstrap switch stress: largest gate, source or drain difference of any 1.8 V device, inputs 0.3 to 1.5 V | 1.95 V | 1.836 to 1.842, 1.828 to 1.839, 1.933 to 1.935 V | device_stress, tt, ss, ff at 0 and 85 C, `signoff sim` on commit 109ab85 |
+| bootstrap switch stress: gate, source and drain of any 1.8 V device, inputs 0.3 to 1.5 V | 1.95 V | 1.836 to 1.842, 1.828 to 1.839, 1.933 to 1.935 V at tt, ss, ff | device_stress, every corner at 0 and 85 C |
 | bootstrap switch stress: the same for the thick-oxide devices | 5.0 V | 3.16 to 3.17, 3.10, 3.23 V | the same runs |
 | bootstrap switch stress: largest junction forward bias | 0.3 V | 0.142 to 0.148, 0.218 to 0.226, 0.159 to 0.168 V | the same runs |
-| comparator offset drift between two comparators from 27 C and 1.8 V to the corner at 0 and 85 C, 3 sigma of 30 samples | ±0.3 mV | 0.249 mV; unmet: 0.450 mV at ss, 85 C and 0.309 mV at ff, 0 C | comparator_drift, tt, ss, ff, `signoff sim` on commit 94ee8e7 |
+| comparator offset drift between two comparators from 27 C and 1.8 V to the corner at 0 and 85 C, 3 sigma of 30 samples | ±0.3 mV | CD_FIG | comparator_drift, tt, ss, ff |
+| capacitor array alone: largest bit-weight error, extracted | 0.25 LSB | 0.046 to 0.056 LSB | cdac_bit_weights, signoff/cdac_array.toml |
 
-The trim figures come from `signoff sim signoff/waitwin.toml trim` at single points (commits
-87ab2a9 and 76b3adc, schematic), not from the CI run: tt at 0 C with +20 mV and +2 %, ss at 85 C
-with +20 mV and +2 % and with -20 mV and -2 %, and ff at 85 C with +20 mV and +2 %. A trim run
-takes 7 to 9 CPU minutes, so the 24 runs of the two rows need about three times their share.
-Every unmet or unbuilt item stands in signoff/pending with its reason.
+The trim figures come from runs of the trim bench by hand at single points (commits 87ab2a9 and
+76b3adc, on the schematic array before the array was drawn), not from the CI run. On the drawn
+array a trim run takes several times its CPU share, so the bench is not in the sign-off run and
+runs by hand through `offline/trim.toml`. Every unmet or unbuilt item stands in signoff/pending
+with its reason.
 
 ## Set-up and use
 
@@ -93,7 +94,8 @@ A record holds one sample a line, `channel code`, in time order.
 
 ### Trim bench
 
-benches/trim.py runs the procedure's own code choice (`first_pass_codes`, `second_pass_codes`)
+benches/trim.py (run by hand with `signoff sim offline/trim.toml trim --corner tt --at temp=0
+--at pre_offset_mv=20 --at pre_gain_pct=2`) runs the procedure's own code choice (`first_pass_codes`, `second_pass_codes`)
 against both channels on transistors, in one ngspice session driven through ngspice's shared
 library. The deck holds both channels with their sample drivers, bootstrap switches, arrays, trim
 switches, comparators and strobe drivers, and the reference decoupling. DAC bits 7 to 0 stay at
