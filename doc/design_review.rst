@@ -158,7 +158,7 @@ The first cut was reviewed in the same way. Its findings follow.
        so the scaled switches are written out size by size. The trim search runs in one
        ngspice session. The converter bench runs 8 levels a channel, and the skew deck holds
        the sampling network alone.
-     - The CPU table in the sign-off CPU document, from the closing sign-off run.
+     - The table in doc/cpu.rst (Sign-off CPU time), from the closing CI run.
    * - R20
      - minor
      - The kit's quasi-static model gives the 0.4 nF reference bank about 1 mohm of series

@@ -27,18 +27,18 @@ schematic with estimated wire loads, unless a row names another run.
 
 | Row | Limit | Result | Where |
 |---|---|---|---|
-| conversion_typical: largest code error after each channel's line fit, logic as kit transistors | 1 LSB | CG_ERR LSB | converter_gates, tt |
+| conversion_typical: largest code error after each channel's line fit, logic as kit transistors | 1 LSB | 0.77 LSB | converter_gates, tt |
 | conversion_corners: the same, logic in Icarus through d_cosim | 1 LSB | 0.62, 0.75, 0.93 LSB | converter, tt, ss, ff |
-| power at 20 MS/s, reference charge included | 1.2 mW | CG_POWER mW | converter_gates, tt |
+| power at 20 MS/s, reference charge included | 1.2 mW | 0.76 mW | converter_gates, tt |
 | sampling-instant skew, mean ± 3 sigma of 30 mismatch samples | ±10 ps | -3.3 to 2.6, -7.5 to 7.0, -2.8 to 2.0 ps | skew, tt, ss, ff |
 | skew_trimmed: skew at A's gain codes 13, 31 and 51 against B at 32, no mismatch | ±3 ps | unmet: 1.1, -2.3, 3.7 ps at tt, 4.5, -1.0, 10.1 ps at ss, 2.8, -2.7, 1.9 ps at ff | skew |
-| conversion time, all 10 bits and sampling | 100 ns | CT_0 ns at 0 C, CT_85 ns at 85 C | conversion_time, ss, 1.7 V |
+| conversion time, all 10 bits and sampling | 100 ns | 80.4 ns at 0 C, 79.9 ns at 85 C | conversion_time, ss, 1.7 V |
 | offset and gain residual after trim, trim_mismatch | ±1.56 mV, ±0.15 % | not in the sign-off run; by hand on the schematic array -0.43 to 0.91 mV and -0.200 % (unmet) at ff, 0 C | trim, `signoff sim` |
 | SNDR, model agreement, interleave spur | | not measured: the model is not built | |
 | bootstrap switch stress: gate, source and drain of any 1.8 V device, inputs 0.3 to 1.5 V | 1.95 V | 1.836 to 1.842, 1.828 to 1.839, 1.933 to 1.935 V at tt, ss, ff | device_stress, every corner at 0 and 85 C |
 | bootstrap switch stress: the same for the thick-oxide devices | 5.0 V | 3.16 to 3.17, 3.10, 3.23 V | the same runs |
 | bootstrap switch stress: largest junction forward bias | 0.3 V | 0.142 to 0.148, 0.218 to 0.226, 0.159 to 0.168 V | the same runs |
-| comparator offset drift between two comparators from 27 C and 1.8 V to the corner at 0 and 85 C, 3 sigma of 30 samples | ±0.3 mV | CD_FIG | comparator_drift, tt, ss, ff |
+| comparator offset drift between two comparators from 27 C and 1.8 V to the corner at 0 and 85 C, 3 sigma of 30 samples | ±0.3 mV | -0.20 to 0.25 mV at tt; unmet at ss, 85 C (-0.39 to 0.45 mV) and ff, 0 C (-0.31 to 0.27 mV) | comparator_drift; tt in the CI run, ss and ff by `signoff sim` on commit 3ed3562 after it |
 | capacitor array alone: largest bit-weight error, extracted | 0.25 LSB | 0.046 to 0.056 LSB | cdac_bit_weights, signoff/cdac_array.toml |
 
 The trim figures come from runs of the trim bench by hand at single points (commits 87ab2a9 and
