@@ -158,7 +158,9 @@ The first cut was reviewed in the same way. Its findings follow.
        so the scaled switches are written out size by size. The trim search runs in one
        ngspice session. The converter bench runs 8 levels a channel, and the skew deck holds
        the sampling network alone.
-     - The table in doc/cpu.rst (Sign-off CPU time), from the closing CI run.
+     - The table in doc/cpu.rst (Sign-off CPU time), from the closing CI run: 233 CPU minutes,
+       but only with the trim bench left out, because on the drawn array a trim pass takes
+       about 13 minutes. The finding stays open under cpu_budget in signoff/pending.
    * - R20
      - minor
      - The kit's quasi-static model gives the 0.4 nF reference bank about 1 mohm of series
