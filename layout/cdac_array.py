@@ -91,12 +91,21 @@ def floorplan():
     rows[15] = ("binary", mixed_row("b"))
     rows[16] = ("binary", mirrored(mixed_row("b"), "dummy"))
 
-    # trim rows above the array, each mirrored below about the centre
-    above = {32: ("gain", mixed_row("g")), 33: ("gain", ["g5"] * COLUMNS),
-             34: ("offset", mixed_row("o")), 35: ("offset", ["o5"] * COLUMNS)}
+    # offset rows above the array, each mirrored below about the centre
+    above = {32: ("offset", mixed_row("o")), 33: ("offset", ["o5"] * COLUMNS)}
     for row, (kind, nets) in above.items():
         rows[row] = (kind, nets)
         rows[31 - row] = (kind, mirrored(nets, "short"))
+
+    # gain rows together below the offset rows, next to the ports: an unselected gain plate is
+    # tied to the top plate, so its wiring must stay short (a bus along the array's height
+    # carried about 12 fF to the substrate, twice a unit). The trim procedure measures the gain
+    # steps, so they need no common centroid; the small bits sit in order from the buses, so
+    # that their tracks run side by side as little as possible
+    small = ["g0", "g1", "g1"] + ["g2"] * 4 + ["g3"] * 8 + ["short"]
+    below = {-3: ("gain", ["g5"] * COLUMNS), -4: ("gain", ["g5"] * COLUMNS),
+             -5: ("gain", ["g4"] * COLUMNS), -6: ("gain", small)}
+    rows.update(below)
     return rows
 
 
@@ -115,9 +124,9 @@ def check_floorplan(rows):
     if counts != expected:
         sys.exit(f"unit counts {counts} differ from {expected}")
 
-    # every weighted bit but the single units centred exactly
+    # every weighted bit of the array and the offset trim but the single units centred exactly
     for net, (x, y) in sums.items():
-        if net.endswith("0") or net in ("dummy", "short"):
+        if net.endswith("0") or net.startswith("g") or net in ("dummy", "short"):
             continue
         if abs(x) > 1e-9 or abs(y) > 1e-9:
             sys.exit(f"{net} is not common-centroid ({x / counts[net]}, {y / counts[net]})")
@@ -195,7 +204,13 @@ class Half:
             present = [net for net in NETS if net in nets]
             if len(present) > len(TRACK_OFFSETS):
                 sys.exit(f"row {row} needs {len(present)} tracks")
-            tracks = {net: yc + TRACK_OFFSETS[index] for index, net in enumerate(present)}
+            offsets = TRACK_OFFSETS
+            if kind == "gain" and 1 < len(present) < len(TRACK_OFFSETS):
+                # fewer tracks spread over the band: an unselected gain plate's coupling to a
+                # selected neighbour's track joins C_T
+                step = (TRACK_OFFSETS[0] - TRACK_OFFSETS[-1]) / (len(present) - 1)
+                offsets = [round(TRACK_OFFSETS[0] - index * step, 2) for index in range(len(present))]
+            tracks = {net: yc + offsets[index] for index, net in enumerate(present)}
             reach = {}
             for column, net in enumerate(nets):
                 xc, yc, half = self.unit(column, row, SIDE[kind])
