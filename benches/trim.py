@@ -35,8 +35,20 @@ BASE_MIM_PCT = 2.0
 
 SHIFTED_DEVICE = "@m.xchannel_a.xcomparator.xinput_p.msky130_fd_pr__nfet_01v8[delvto]"
 
+# A search phase bisects a transition with the comparator, one decision a slot. A probe phase
+# samples two levels about the expected transition and finds it where the differential top-plate
+# voltage at the strobe equals the flip point, the top-plate voltage at which the same comparator
+# flipped in a search at the same temperature and supply. The offset at 27 C comes from a search,
+# and the gain and the second pass from probes, which take two slots where a search takes seven.
+SEARCH, PROBE = "search", "probe"
+PROBE_SLOTS = 2
+MIN_PROBE_WIDTH = 1e-3
+MAX_EXTRAPOLATION = 10e-3
+# a probe's decision must agree with its level's side of the transition beyond this distance
+PROBE_AGREEMENT = 60e-6
+
 # bisection
-RESOLUTION = 20e-6
+RESOLUTION = 40e-6
 FIRST_CENTRE_WIDTH = 2e-3
 MISMATCH_CENTRE_WIDTH = 16e-3
 FIRST_SPAN_WIDTH = 8e-3
@@ -49,7 +61,7 @@ RETRIES = 2
 
 # channel B's half span at the nominal gain code with the base MIM on the drawn array: the converter
 # bench's gain gives 0.386 V at tt, 0.388 V at ss and 0.382 V at ff, inside the first span bracket
-EXPECTED_HALF_SPAN = 0.386
+EXPECTED_HALF_SPAN = 0.396
 
 # slot timing: a slot is two clock cycles, sample on the first rising edge and strobe on the next
 FIRST_SAMPLE = 4
@@ -83,6 +95,7 @@ def falling(cycle):
 @dataclass(frozen=True)
 class Schedule:
     steps: tuple
+    modes: tuple = (SEARCH, SEARCH)
 
     @property
     def phase_slots(self):
@@ -117,6 +130,10 @@ class Schedule:
 
     def decision_time(self, slot):
         return self.update_window(slot)[1]
+
+    def strobe_time(self, slot):
+        # the strobe is the clock gated by compare_enable, so a decision starts at this edge
+        return rising(self.sample_cycle(slot) + 1)
 
     def phase_start(self, phase):
         return self.update_window(self.phase_slots[phase][0] - 1)[1]
@@ -160,11 +177,33 @@ def waves(schedule, brackets):
         "select_upper": [(0.0, 0.0), (schedule.phase_start("upper"), 0.0), (schedule.phase_start("upper") + RAMP, 1.0)],
     }
     for channel in CHANNELS:
-        for phase, width in zip(PHASES, brackets[channel].widths):
-            areas = [width / 2 ** (step + 1) for step in range(len(phase_slots[phase]))]
-            windows = [schedule.update_window(slot) for slot in phase_slots[phase]]
-            result[f"weight_{phase}_{channel}"] = weight_wave(windows, areas)
+        for phase, width, mode in zip(PHASES, brackets[channel].widths, schedule.modes):
+            slots = phase_slots[phase]
+            if mode == SEARCH:
+                areas = [width / 2 ** (step + 1) for step in range(len(slots))]
+                windows = [schedule.update_window(slot) for slot in slots]
+                result[f"weight_{phase}_{channel}"] = weight_wave(windows, areas)
+                result[f"probe_{phase}_{channel}"] = [(0.0, 0.0), (1.0, 0.0)]
+            else:
+                result[f"weight_{phase}_{channel}"] = [(0.0, 0.0), (1.0, 0.0)]
+                result[f"probe_{phase}_{channel}"] = probe_wave(schedule, slots, probe_offsets(width))
     return result
+
+
+def probe_offsets(width):
+    half = max(width, MIN_PROBE_WIDTH) / 2
+    return [-half, half]
+
+
+def probe_wave(schedule, slots, offsets):
+    # each level is set in the update window before its slot and held until the next
+    points, value = [(0.0, 0.0)], 0.0
+    for slot, offset in zip(slots, offsets):
+        start = schedule.update_window(slot - 1)[0]
+        points += [(start, value), (start + RAMP, offset)]
+        value = offset
+    end = schedule.update_window(slots[-1])[0]
+    return points + [(end, value), (end + RAMP, 0.0)]
 
 
 # trim codes to control levels
@@ -232,6 +271,32 @@ def transition(levels, decisions):
         raise BenchError(f"decisions are not monotonic: low at {1e3 * below:+.4f} mV, "
                          f"high at {1e3 * above:+.4f} mV")
     return 0.5 * (below + above)
+
+
+def flip_point(levels, decisions, tops, found):
+    # the top-plate voltage at the transition, between the two levels that bracket it
+    low = max((level, top) for level, decision, top in zip(levels, decisions, tops) if not decision)
+    high = min((level, top) for level, decision, top in zip(levels, decisions, tops) if decision)
+    if high[0] - low[0] <= 0:
+        return 0.5 * (low[1] + high[1])
+    return low[1] + (high[1] - low[1]) * (found - low[0]) / (high[0] - low[0])
+
+
+def probed_transition(levels, decisions, tops, flip):
+    # the level at which the top-plate voltage equals the flip point, by the line through the probes
+    (level_1, level_2), (top_1, top_2) = levels, tops
+    if abs(top_2 - top_1) < 1e-9 or abs(level_2 - level_1) < 1e-9:
+        raise BenchError(f"the probes at {1e3 * level_1:+.4f} and {1e3 * level_2:+.4f} mV gave top-plate "
+                         f"voltages {1e3 * top_1:+.4f} and {1e3 * top_2:+.4f} mV that set no slope")
+    found = level_1 + (flip - top_1) * (level_2 - level_1) / (top_2 - top_1)
+    if abs(found - 0.5 * (level_1 + level_2)) > MAX_EXTRAPOLATION:
+        raise BenchError(f"the transition at {1e3 * found:+.4f} mV lies more than {1e3 * MAX_EXTRAPOLATION:g} mV "
+                         f"from the probes at {1e3 * level_1:+.4f} and {1e3 * level_2:+.4f} mV")
+    for level, decision in zip(levels, decisions):
+        if abs(level - found) > PROBE_AGREEMENT and decision != (level > found):
+            raise BenchError(f"the probe at {1e3 * level:+.4f} mV decided {int(decision)} on the other side of "
+                             f"the transition at {1e3 * found:+.4f} mV that its top-plate voltage gives")
+    return found
 
 
 def read_decision(value, vdd):
@@ -335,13 +400,14 @@ def channel_lines(channel):
     lines.append(f"bdirection_{channel} direction_{channel} 0 v=-tanh(40*(v(decision_{channel})/v(bench)-0.5))")
     for phase in PHASES:
         lines += [f"vbracket_{phase}_{channel} bracket_{phase}_{channel} 0 0",
+                  f"vprobe_{phase}_{channel} probe_{phase}_{channel} 0 pwl(0 0 1 0)",
                   f"vweight_{phase}_{channel} weight_{phase}_{channel} 0 pwl(0 0 1 0)",
                   f"bstep_{phase}_{channel} 0 state_{phase}_{channel} "
                   f"i=v(weight_{phase}_{channel})*v(direction_{channel})",
                   f"cstate_{phase}_{channel} state_{phase}_{channel} 0 {STATE_CAP}",
                   f"rstate_{phase}_{channel} state_{phase}_{channel} 0 1e12"]
-    level = (f"v(bracket_centre_{channel})+v(state_centre_{channel})"
-             f"+v(select_upper)*(v(bracket_upper_{channel})+v(state_upper_{channel}))")
+    level = (f"v(bracket_centre_{channel})+v(state_centre_{channel})+v(probe_centre_{channel})"
+             f"+v(select_upper)*(v(bracket_upper_{channel})+v(state_upper_{channel})+v(probe_upper_{channel}))")
     lines += [f"blevel_{channel} level_{channel} 0 v={level}",
               f"binput_p_{channel} input_p_{channel} 0 v={VCM}+0.5*v(level_{channel})",
               f"binput_n_{channel} input_n_{channel} 0 v={VCM}-0.5*v(level_{channel})",
@@ -430,13 +496,14 @@ class Bench:
         # ngspice prints six digits
         if abs(after - before + 1e-3 * self.pre_offset_mv) > 1e-6 * max(1.0, abs(after)):
             raise BenchError(f"delvto of channel A's input device reads {after} after the shift, {before} before")
-        self.session.command("save time v(vdd) " + " ".join(f"v(level_{channel}) v(decision_{channel})"
-                                                            for channel in CHANNELS))
+        self.session.command("save time v(vdd) " + " ".join(
+            f"v(level_{channel}) v(decision_{channel}) v(xchannel_{channel}.top_p) v(xchannel_{channel}.top_n)"
+            for channel in CHANNELS))
 
-    def simulate(self, tag, codes, brackets, temp, vdd):
+    def simulate(self, tag, codes, brackets, temp, vdd, modes, flips):
         steps = tuple(max(steps_for(brackets[channel].widths[index]) for channel in CHANNELS)
-                      for index in range(len(PHASES)))
-        schedule = Schedule(steps)
+                      if mode == SEARCH else PROBE_SLOTS for index, mode in enumerate(modes))
+        schedule = Schedule(steps, modes)
         for name, points in waves(schedule, brackets).items():
             self.session.alter_vector(f"@v{name}[pwl]", [value for point in points for value in point])
         start = len(self.session.output)
@@ -454,14 +521,18 @@ class Bench:
                                    self.session.vector("v(vdd)")))
         if abs(supply - vdd) > 0.02:
             raise BenchError(f"vdd averaged {supply:.4f} V in {tag}, not {vdd} V")
-        traces = {channel: (self.session.vector(f"v(level_{channel})"), self.session.vector(f"v(decision_{channel})"))
+        traces = {channel: (self.session.vector(f"v(level_{channel})"), self.session.vector(f"v(decision_{channel})"),
+                            self.session.vector(f"v(xchannel_{channel}.top_p)")
+                            - self.session.vector(f"v(xchannel_{channel}.top_n)"))
                   for channel in CHANNELS}
-        return read_pass(tag, schedule, time, traces, vdd)
+        return read_pass(tag, schedule, time, traces, vdd, flips)
 
-    def measure(self, tag, codes, brackets, temp=TRIM_TEMP, vdd=TRIM_VDD):
+    def measure(self, tag, codes, brackets, modes, temp=TRIM_TEMP, vdd=TRIM_VDD, flips=None):
+        # returns the transitions of both channels and each channel's flip point from a search
         for attempt in range(RETRIES + 1):
             try:
-                return self.simulate(tag if attempt == 0 else f"{tag}_wide{attempt}", codes, brackets, temp, vdd)
+                return self.simulate(tag if attempt == 0 else f"{tag}_wide{attempt}", codes, brackets, temp, vdd,
+                                     modes, flips)
             except BracketError as error:
                 if attempt == RETRIES:
                     raise
@@ -471,18 +542,28 @@ class Bench:
                             for channel, bracket in brackets.items()}
 
 
-def read_pass(tag, schedule, time, traces, vdd):
-    pair, missed = {}, []
+def read_pass(tag, schedule, time, traces, vdd, flips=None):
+    pair, missed, found_flips = {}, [], {}
     for channel in CHANNELS:
-        level, decision = traces[channel]
+        level, decision, top = traces[channel]
         found = {}
-        for phase in PHASES:
+        for phase, mode in zip(PHASES, schedule.modes):
             slots = schedule.phase_slots[phase]
-            levels = np.interp([schedule.level_time(slot) for slot in slots], time, level)
+            levels = list(np.interp([schedule.level_time(slot) for slot in slots], time, level))
             decisions = [read_decision(value, vdd)
                          for value in np.interp([schedule.decision_time(slot) for slot in slots], time, decision)]
+            tops = list(np.interp([schedule.strobe_time(slot) for slot in slots], time, top))
             try:
-                found[phase] = transition(list(levels), decisions)
+                if mode == SEARCH:
+                    found[phase] = transition(levels, decisions)
+                    flip = flip_point(levels, decisions, tops, found[phase])
+                    if phase == "centre":
+                        found_flips[channel] = flip
+                else:
+                    flip = found_flips.get(channel, (flips or {}).get(channel))
+                    if flip is None:
+                        raise BenchError("no search at this temperature and supply gave a flip point")
+                    found[phase] = probed_transition(levels, decisions, tops, flip)
             except BracketError as error:
                 missed.append((channel, phase, str(error)))
             except BenchError as error:
@@ -492,7 +573,7 @@ def read_pass(tag, schedule, time, traces, vdd):
     if missed:
         text = "; ".join(f"channel {channel.upper()}, {phase} transition: {error}" for channel, phase, error in missed)
         raise BracketError(f"{tag}, {text}", [(channel, phase) for channel, phase, _ in missed])
-    return pair
+    return pair, found_flips
 
 
 def trim_pass(codes, pair):
@@ -515,22 +596,22 @@ def run():
 
         # first pass at the nominal codes
         start_codes = TrimCodes()
-        first = bench.measure("first", start_codes, first_brackets(bench.pre_offset_mv, bench.pre_gain_pct,
-                                                                   centre_width))
+        first, flips = bench.measure("first", start_codes, first_brackets(bench.pre_offset_mv, bench.pre_gain_pct,
+                                                                          centre_width), (SEARCH, PROBE))
         first_result = trim_pass(start_codes, first)
         pre_offset, pre_gain = pair_figures(first["a"], first["b"])
         codes = first_pass_codes(first_result)
 
         # second pass
         brackets = {channel: next_bracket(first[channel], start_codes, codes, channel) for channel in CHANNELS}
-        second = bench.measure("second", codes, brackets)
+        second, _ = bench.measure("second", codes, brackets, (PROBE, PROBE), flips=flips)
         second_offset, second_gain = pair_figures(second["a"], second["b"])
         final_codes = second_pass_codes(first_result, trim_pass(codes, second))
 
         # residual at the run's temperature and supply
         brackets = {channel: next_bracket(second[channel], codes, final_codes, channel, DRIFT_WIDTH)
                     for channel in CHANNELS}
-        residual = bench.measure("residual", final_codes, brackets, temp, vdd)
+        residual, _ = bench.measure("residual", final_codes, brackets, (SEARCH, PROBE), temp, vdd)
         offset_residual, gain_residual = pair_figures(residual["a"], residual["b"])
 
     usage = resource.getrusage(resource.RUSAGE_SELF)

@@ -70,21 +70,30 @@ def test_inverted_decisions_are_not_monotonic():
         bench.transition(levels, [not decision for decision in decisions])
 
 
-def traces(schedule, thresholds, vdd=1.8):
-    # ideal comparators on a stepped level, as the deck's bisection would drive them
+FLIP = 2e-3
+TOP_GAIN = -0.9
+
+
+def traces(schedule, thresholds, vdd=1.8, contradict=None):
+    # ideal comparators on a stepped level, as the deck's bisection would drive them; the top
+    # plate follows the level and crosses the flip point at each phase's transition
     time = np.linspace(0, schedule.stop, 20001)
     result = {}
     for channel in bench.CHANNELS:
         level = np.zeros_like(time)
         decision = np.zeros_like(time)
+        top = np.zeros_like(time)
         for phase in bench.PHASES:
             for step, slot in enumerate(schedule.phase_slots[phase]):
                 value = 1e-3 * slot if step else 0.0
                 sample = time >= schedule.level_time(slot) - 1e-9
                 level[sample] = value + (0.4 if phase == "upper" else 0.0)
+                top[sample] = FLIP + TOP_GAIN * (level[sample][0] - thresholds[channel][phase])
                 high = level[sample][0] > thresholds[channel][phase]
+                if contradict == (channel, slot):
+                    high = not high
                 decision[time >= schedule.update_window(slot)[0]] = vdd if high else 0.0
-        result[channel] = (level, decision)
+        result[channel] = (level, decision, top)
     return time, result
 
 
@@ -97,11 +106,54 @@ def test_misses_of_a_pass_are_gathered():
     assert caught.value.missed == (("b", "upper"),)
 
 
+def test_probes_find_the_transition_from_the_flip_point():
+    # the upper transitions lie inside and outside the probed levels 0.403 and 0.404
+    schedule = bench.Schedule((3, 2), (bench.SEARCH, bench.PROBE))
+    thresholds = {"a": {"centre": 0.5e-3, "upper": 0.40335}, "b": {"centre": 1.5e-3, "upper": 0.4055}}
+    time, found = traces(schedule, thresholds)
+    pair, flips = bench.read_pass("first", schedule, time, found, 1.8)
+    assert flips["a"] == pytest.approx(FLIP, abs=1e-9) and flips["b"] == pytest.approx(FLIP, abs=1e-9)
+    assert pair["a"].upper == pytest.approx(0.40335)
+    assert pair["b"].upper == pytest.approx(0.4055)
+    assert pair["a"].centre == pytest.approx(0.5e-3)
+
+
+def test_probe_pass_takes_the_flip_point_it_is_given():
+    schedule = bench.Schedule((2, 2), (bench.PROBE, bench.PROBE))
+    thresholds = {"a": {"centre": 0.2e-3, "upper": 0.4032}, "b": {"centre": 0.8e-3, "upper": 0.4041}}
+    time, found = traces(schedule, thresholds)
+    pair, flips = bench.read_pass("second", schedule, time, found, 1.8, {"a": FLIP, "b": FLIP})
+    assert flips == {}
+    assert pair["a"].centre == pytest.approx(0.2e-3) and pair["b"].upper == pytest.approx(0.4041)
+    # a flip point 45 uV off on the top plate moves the transition by 50 uV
+    pair, _ = bench.read_pass("second", schedule, time, found, 1.8, {"a": FLIP + 45e-6, "b": FLIP})
+    assert pair["a"].centre == pytest.approx(0.2e-3 - 50e-6)
+    with pytest.raises(bench.BenchError, match="flip point"):
+        bench.read_pass("second", schedule, time, found, 1.8)
+
+
+def test_probe_decision_against_its_side_fails():
+    schedule = bench.Schedule((2, 2), (bench.PROBE, bench.PROBE))
+    thresholds = {"a": {"centre": 0.5e-3, "upper": 0.4032}, "b": {"centre": 0.8e-3, "upper": 0.4041}}
+    time, found = traces(schedule, thresholds, contradict=("b", 1))
+    with pytest.raises(bench.BenchError, match="other side"):
+        bench.read_pass("second", schedule, time, found, 1.8, {"a": FLIP, "b": FLIP})
+
+
+def test_probe_far_from_its_transition_fails():
+    with pytest.raises(bench.BenchError, match="more than"):
+        bench.probed_transition([0.0, 1e-3], [False, False], [FLIP, FLIP + TOP_GAIN * 1e-3],
+                                FLIP + TOP_GAIN * 20e-3)
+    with pytest.raises(bench.BenchError, match="no slope"):
+        bench.probed_transition([0.0, 1e-3], [False, True], [FLIP, FLIP], FLIP)
+
+
 def test_pass_finds_both_transitions():
     schedule = bench.Schedule((3, 3))
     thresholds = {"a": {"centre": 0.5e-3, "upper": 0.4035}, "b": {"centre": 1.5e-3, "upper": 0.4045}}
     time, found = traces(schedule, thresholds)
-    pair = bench.read_pass("first", schedule, time, found, 1.8)
+    pair, flips = bench.read_pass("first", schedule, time, found, 1.8)
+    assert flips["a"] == pytest.approx(FLIP, abs=1e-9)
     assert pair["a"].centre == pytest.approx(0.5e-3)
     assert pair["b"].upper == pytest.approx(0.4045)
 
@@ -375,8 +427,10 @@ class ModelPair:
         centre = -1e-3 * offset
         return bench.Transitions(centre, centre + half)
 
-    def simulate(self, bench_self, tag, codes, brackets, temp, vdd):
+    def simulate(self, bench_self, tag, codes, brackets, temp, vdd, modes, flips):
         self.calls.append((tag, codes, brackets, temp, vdd))
+        assert modes == ((bench.PROBE, bench.PROBE) if tag.startswith("second") else (bench.SEARCH, bench.PROBE))
+        assert (flips is not None) == tag.startswith("second")
         pair = {}
         missed = []
         for channel in bench.CHANNELS:
@@ -384,14 +438,15 @@ class ModelPair:
             bracket = brackets[channel]
             # the upper search starts from the centre that the same pass found
             expected = (bracket.centre, found.centre + bracket.half_span)
-            for phase, value, guess, width in zip(bench.PHASES, (found.centre, found.upper), expected,
-                                                  bracket.widths):
-                if abs(value - guess) > width:
+            for phase, value, guess, width, mode in zip(bench.PHASES, (found.centre, found.upper), expected,
+                                                        bracket.widths, modes):
+                # a probe finds a transition outside its levels too
+                if mode == bench.SEARCH and abs(value - guess) > width:
                     missed.append((channel, phase))
             pair[channel] = found
         if missed:
             raise bench.BracketError(f"{tag} missed {missed}", missed)
-        return pair
+        return pair, ({} if modes[0] == bench.PROBE else {channel: 0.0 for channel in bench.CHANNELS})
 
 
 def run_model(monkeypatch, tmp_path, model, pre_offset_mv, pre_gain_pct, temp="85"):

@@ -1,0 +1,92 @@
+Gain-trim steps on the drawn array
+==================================
+
+The first trim run on the drawn array with the probe passes (``signoff sim signoff/waitwin.toml
+trim --corner tt --at temp=0 --at pre_offset_mv=20 --at pre_gain_pct=2``, commit 51b437c)
+stopped in the procedure's own check: channel A's gain moved by 0.0642 % a code over -17 codes,
+against a window of 0.0675 to 0.15 % and a plan of 0.105 %. After the gain rows were redrawn
+(below) the run at -2 % stopped the same way with 0.0418 % a code, and the run at +2 % ended with
+a gain residual of 0.72 %. The second pass had moved channel A from code 15 to code 12, and that
+raised its gain instead of lowering it. Both passes bisected with the comparator, so this was no
+error of the probes: the same bench with searches for both transitions gave a gain mismatch of
+0.291 % at code 15 and 0.747 % at code 12.
+
+Cause
+-----
+
+Two loads joined C_T whenever a gain bit was unselected, and neither scaled with the bit.
+
+The first is the wiring. Each gain bit was split between a row above the array and a row below
+it, for a common centroid, so its bottom plate ran about 150 um along the array's side. An AC run
+of the extracted array alone (one gain plate on ground, the others tied to the top plate, every
+other port on ground, tt) gave these steps in C_T.
+
+.. list-table:: Step in C_T when one gain bit is selected, fF (extracted array alone, tt)
+   :header-rows: 1
+
+   * - Bit
+     - Drawn capacitor
+     - Split rows
+     - Gain rows together
+   * - 0
+     - 5.45
+     - 13.1
+     - 5.1
+   * - 1
+     - 10.9
+     - 48.7
+     - 14.9
+   * - 2
+     - 21.8
+     - 67.9
+     - 27.5
+   * - 3
+     - 43.6
+     - 92.9
+     - 45.5
+   * - 4
+     - 87.2
+     - 119.6
+     - 88.6
+   * - 5
+     - 174.4
+     - 165.9
+     - 165.0
+
+The second is the top leg of gain_trim_switch. It was an lvt transmission gate of 2 um (nmos) and
+4 um (pmos, 0.35 um long) on bits 0 to 2 and as wide as the vcm leg above. While a bit is
+unselected its channel and both junctions hang on the top plate, about 15 to 20 fF on the small
+bits and about 80 fF on bit 5, and they leave C_T when the bit is selected. On bits 0 and 1 this
+load exceeded the capacitor, so selecting them lowered C_T.
+
+Fix
+---
+
+The gain capacitors now sit together in four rows below the offset rows, next to the ports, with
+the small bits placed in order from the buses, so no gain bus runs along the array. The trim
+procedure measures the gain steps, so they need no common centroid, and the binary and offset
+bits keep theirs. The top leg is one lvt nmos of 0.42 um on bits 0 to 3, 0.8 um on bit 4 and
+1.6 um on bit 5. It only holds the plate's dc level, because an unselected plate follows its top
+plate through its own capacitor, and above about 1.2 V on the top plate it opens and the plate
+floats on that capacitor. The array's configuration passes DRC, LVS and extraction with the new
+rows, with a bit-weight error of 0.056 LSB.
+
+With both changes the trim bench's passes with searches for both transitions (tt, 27 C, channel
+B at code 32, no added mismatch) gave channel A's gain against B as below, about 0.087 % a code
+with a step of 0.2 % between codes 31 and 32. The skew bench at tt without mismatch then gave
+-4.2, -0.8 and 4.7 ps at A's codes 13, 31 and 51, which follows the selected capacitance at
+0.24 ps a code, as the schematic array does.
+
+.. list-table:: Channel A's gain against B at tt (extracted array, trim bench passes)
+   :header-rows: 1
+
+   * - Code of A
+     - Gain mismatch
+   * - 0
+     - -2.746 %
+   * - 12
+     - -1.691 %
+   * - 16
+     - -1.277 %
+   * - 31
+     - -0.205 %
