@@ -1,5 +1,34 @@
 Waitwin sampling-instant skew between the channels on steady input ramps
-.include ../cells/channel.spice
+
+* the sampling network with DAC bits 7 to 0 on one 256-unit switch a side, as in the trim bench:
+* every bottom plate sits at vcm while tracking and each vcm leg scales with its capacitor, so
+* the shared leg has their time constant. The offset-trim plates sit at vcm through no switch
+* (16-unit legs on 2.65 to 85 fF, about 1.5 ps that both channels share).
+.subckt tracking_dac vinp vinn vrefp vrefn vcm track track_b idle gain_trim_5 gain_trim_4 gain_trim_3
++ gain_trim_2 gain_trim_1 gain_trim_0 top_p top_n vdd vss
+xsample_p vinp top_p track track_b vdd vss bootstrap_switch
+xsample_n vinn top_n track track_b vdd vss bootstrap_switch
+xarray top_p top_n bottom_p8 bottom_p_idle bottom_p_idle bottom_p_idle bottom_p_idle bottom_p_idle bottom_p_idle
++ bottom_p_idle bottom_p_idle bottom_n8 bottom_n_idle bottom_n_idle bottom_n_idle bottom_n_idle bottom_n_idle
++ bottom_n_idle bottom_n_idle bottom_n_idle vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm
++ gain_p5 gain_p4 gain_p3 gain_p2 gain_p1 gain_p0 gain_n5 gain_n4 gain_n3 gain_n2 gain_n1 gain_n0 vss cdac_array
+xswitch_p8 idle idle bottom_p8 vrefp vrefn vcm vdd vss dac_switch_256
+xswitch_n8 idle idle bottom_n8 vrefp vrefn vcm vdd vss dac_switch_256
+xswitch_p_idle idle idle bottom_p_idle vrefp vrefn vcm vdd vss dac_switch_256
+xswitch_n_idle idle idle bottom_n_idle vrefp vrefn vcm vdd vss dac_switch_256
+xgain_p5 gain_trim_5 gain_p5 top_p vcm vdd vss gain_trim_switch_32
+xgain_n5 gain_trim_5 gain_n5 top_n vcm vdd vss gain_trim_switch_32
+xgain_p4 gain_trim_4 gain_p4 top_p vcm vdd vss gain_trim_switch_16
+xgain_n4 gain_trim_4 gain_n4 top_n vcm vdd vss gain_trim_switch_16
+xgain_p3 gain_trim_3 gain_p3 top_p vcm vdd vss gain_trim_switch_8
+xgain_n3 gain_trim_3 gain_n3 top_n vcm vdd vss gain_trim_switch_8
+xgain_p2 gain_trim_2 gain_p2 top_p vcm vdd vss gain_trim_switch_4
+xgain_n2 gain_trim_2 gain_n2 top_n vcm vdd vss gain_trim_switch_4
+xgain_p1 gain_trim_1 gain_p1 top_p vcm vdd vss gain_trim_switch_2
+xgain_n1 gain_trim_1 gain_n1 top_n vcm vdd vss gain_trim_switch_2
+xgain_p0 gain_trim_0 gain_p0 top_p vcm vdd vss gain_trim_switch
+xgain_n0 gain_trim_0 gain_n0 top_n vcm vdd vss gain_trim_switch
+.ends tracking_dac
 
 .param vref=0.89
 * gain codes of the two channels, 32 untrimmed
@@ -82,15 +111,13 @@ xsample_b clk arm_b track_start_b track_b hold_b vdd 0 sample_driver
 .ic v(xsample_a.q_n)={vdd} v(xsample_a.q)=0 v(xsample_b.q_n)={vdd} v(xsample_b.q)=0
 
 * channels
-* the offset-trim bottom plates sit at vcm while tracking. Their switches (16-unit legs on 2.65 to
-* 85 fF) would add 430 devices for about 1.5 ps of delay that both channels share.
-xsampling_dac_a vinp vinn vrefp vrefn vcm track_a hold_a idle_low idle_low idle_low idle_low idle_low idle_low idle_low idle_low idle_low idle_low idle_low idle_low idle_low idle_low idle_low idle_low idle_low idle_low
-+ vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm gain_trim_a_5 gain_trim_a_4 gain_trim_a_3 gain_trim_a_2 gain_trim_a_1 gain_trim_a_0 top_p_a top_n_a vdd 0 sampling_dac
+xtracking_a vinp vinn vrefp vrefn vcm track_a hold_a idle_low gain_trim_a_5 gain_trim_a_4 gain_trim_a_3 gain_trim_a_2
++ gain_trim_a_1 gain_trim_a_0 top_p_a top_n_a vdd 0 tracking_dac
 xcomparator_a top_p_a top_n_a idle_low decision_a decision_b_a vdd 0 comparator
 xdecision_load_a decision_a 0 0 bench bench decision_load_a sky130_fd_sc_hd__buf_1
 cload_decision_b_a decision_b_a 0 2f
-xsampling_dac_b vinp vinn vrefp vrefn vcm track_b hold_b idle_low idle_low idle_low idle_low idle_low idle_low idle_low idle_low idle_low idle_low idle_low idle_low idle_low idle_low idle_low idle_low idle_low idle_low
-+ vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm gain_trim_b_5 gain_trim_b_4 gain_trim_b_3 gain_trim_b_2 gain_trim_b_1 gain_trim_b_0 top_p_b top_n_b vdd 0 sampling_dac
+xtracking_b vinp vinn vrefp vrefn vcm track_b hold_b idle_low gain_trim_b_5 gain_trim_b_4 gain_trim_b_3 gain_trim_b_2
++ gain_trim_b_1 gain_trim_b_0 top_p_b top_n_b vdd 0 tracking_dac
 xcomparator_b top_p_b top_n_b idle_low decision_b decision_b_b vdd 0 comparator
 xdecision_load_b decision_b 0 0 bench bench decision_load_b sky130_fd_sc_hd__buf_1
 cload_decision_b_b decision_b_b 0 2f

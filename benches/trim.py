@@ -45,7 +45,8 @@ PROBE_SLOTS = 2
 MIN_PROBE_WIDTH = 1e-3
 MAX_EXTRAPOLATION = 10e-3
 # a probe's decision must agree with its level's side of the transition beyond this distance
-PROBE_AGREEMENT = 60e-6
+# (0.05 % of the span), or the pass is run again with a search for that transition
+PROBE_AGREEMENT = 0.2e-3
 
 # bisection
 RESOLUTION = 40e-6
@@ -72,6 +73,8 @@ UPDATE_LENGTH = 2.0e-9
 LEVEL_LEAD = 0.3e-9
 RAMP = 0.1e-9
 STATE_CAP = 1e-12
+# about a kit buffer's output resistance
+CONTROL_RESISTANCE = 300
 
 
 class BenchError(TrimError):
@@ -82,6 +85,10 @@ class BracketError(BenchError):
     def __init__(self, message, missed=()):
         super().__init__(message)
         self.missed = tuple(missed)
+
+
+class ProbeError(BracketError):
+    pass
 
 
 def rising(cycle):
@@ -294,7 +301,7 @@ def probed_transition(levels, decisions, tops, flip):
                          f"from the probes at {1e3 * level_1:+.4f} and {1e3 * level_2:+.4f} mV")
     for level, decision in zip(levels, decisions):
         if abs(level - found) > PROBE_AGREEMENT and decision != (level > found):
-            raise BenchError(f"the probe at {1e3 * level:+.4f} mV decided {int(decision)} on the other side of "
+            raise ProbeError(f"the probe at {1e3 * level:+.4f} mV decided {int(decision)} on the other side of "
                              f"the transition at {1e3 * found:+.4f} mV that its top-plate voltage gives")
     return found
 
@@ -362,6 +369,11 @@ def reduced_channel():
     return lines
 
 
+def drive(name, source, output):
+    # static or slow controls of the switches, whose own inverters set their edges
+    return f"r{name} {source} {output} {CONTROL_RESISTANCE}"
+
+
 def buffer(name, source, output, cell="sky130_fd_sc_hd__buf_1"):
     return f"x{name} {source} 0 0 bench bench {output} {cell}"
 
@@ -380,21 +392,21 @@ def channel_lines(channel):
         f"xsample_{channel} clk arm_{channel} track_start_{channel} track_{channel} track_b_{channel} "
         "vdd 0 sample_driver",
         f"xstrobe_{channel} clk compare_enable_{channel} strobe_{channel} vdd 0 strobe_driver",
-        buffer(f"lower_{channel}_8", "preset_lower_source", f"lower_{channel}_8"),
-        buffer(f"idle_{channel}", "0", f"idle_{channel}")]
+        drive(f"lower_{channel}_8", "preset_lower_source", f"lower_{channel}_8"),
+        drive(f"idle_{channel}", "0", f"idle_{channel}")]
     for bit in range(5, -1, -1):
         for name in ("offset_raise", "offset_lower"):
             lines += [f"v{name}_{channel}_{bit} {name}_{channel}_{bit}_code 0 0",
                       f"b{name}_{channel}_{bit} {name}_{channel}_{bit}_source 0 "
                       f"v=v(compare_source)*v({name}_{channel}_{bit}_code)",
-                      buffer(f"{name}_{channel}_{bit}", f"{name}_{channel}_{bit}_source", f"{name}_{channel}_{bit}")]
+                      drive(f"{name}_{channel}_{bit}", f"{name}_{channel}_{bit}_source", f"{name}_{channel}_{bit}")]
         lines += [f"vgain_{channel}_{bit} gain_{channel}_{bit}_code 0 0",
                   f"bgain_{channel}_{bit} gain_{channel}_{bit}_source 0 "
                   f"v=v(bench)*v(codes_on)*v(gain_{channel}_{bit}_code)",
-                  buffer(f"gain_{channel}_{bit}", f"gain_{channel}_{bit}_source", f"gain_trim_{channel}_{bit}")]
+                  drive(f"gain_{channel}_{bit}", f"gain_{channel}_{bit}_source", f"gain_trim_{channel}_{bit}")]
     lines += [f"xchannel_{channel} vinp_{channel} vinn_{channel} vrefp vrefn vcm track_{channel} "
               f"track_b_{channel} strobe_{channel} {' '.join(bits)} decision_{channel} vdd 0 trim_channel",
-              buffer(f"decision_load_{channel}", f"decision_{channel}", f"decision_load_{channel}")]
+              f"cdecision_load_{channel} decision_{channel} 0 2f"]
 
     # the input steps down after a high decision and up after a low one
     lines.append(f"bdirection_{channel} direction_{channel} 0 v=-tanh(40*(v(decision_{channel})/v(bench)-0.5))")
@@ -533,6 +545,12 @@ class Bench:
             try:
                 return self.simulate(tag if attempt == 0 else f"{tag}_wide{attempt}", codes, brackets, temp, vdd,
                                      modes, flips)
+            except ProbeError as error:
+                if attempt == RETRIES:
+                    raise
+                print(f"trim bench: {error}; searching for those transitions", file=sys.stderr)
+                searched = {phase for _, phase in error.missed}
+                modes = tuple(SEARCH if phase in searched else mode for phase, mode in zip(PHASES, modes))
             except BracketError as error:
                 if attempt == RETRIES:
                     raise
@@ -543,7 +561,7 @@ class Bench:
 
 
 def read_pass(tag, schedule, time, traces, vdd, flips=None):
-    pair, missed, found_flips = {}, [], {}
+    pair, missed, probe_missed, found_flips = {}, [], [], {}
     for channel in CHANNELS:
         level, decision, top = traces[channel]
         found = {}
@@ -564,15 +582,18 @@ def read_pass(tag, schedule, time, traces, vdd, flips=None):
                     if flip is None:
                         raise BenchError("no search at this temperature and supply gave a flip point")
                     found[phase] = probed_transition(levels, decisions, tops, flip)
+            except ProbeError as error:
+                probe_missed.append((channel, phase, str(error)))
             except BracketError as error:
                 missed.append((channel, phase, str(error)))
             except BenchError as error:
                 raise BenchError(f"{tag}, channel {channel.upper()}, {phase} transition: {error}") from None
         if len(found) == len(PHASES):
             pair[channel] = Transitions(found["centre"], found["upper"])
-    if missed:
-        text = "; ".join(f"channel {channel.upper()}, {phase} transition: {error}" for channel, phase, error in missed)
-        raise BracketError(f"{tag}, {text}", [(channel, phase) for channel, phase, _ in missed])
+    for kind, errors in ((BracketError, missed), (ProbeError, probe_missed)):
+        if errors:
+            text = "; ".join(f"channel {channel.upper()}, {phase} transition: {error}" for channel, phase, error in errors)
+            raise kind(f"{tag}, {text}", [(channel, phase) for channel, phase, _ in errors])
     return pair, found_flips
 
 

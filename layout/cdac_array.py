@@ -207,7 +207,10 @@ class Half:
             offsets = TRACK_OFFSETS
             if kind == "gain" and 1 < len(present) < len(TRACK_OFFSETS):
                 # fewer tracks spread over the band: an unselected gain plate's coupling to a
-                # selected neighbour's track joins C_T
+                # selected neighbour's track joins C_T. The smallest bits take the tracks
+                # furthest from the row below (the dummy ring), whose load would cost them a
+                # large share of their step
+                present = present[::-1]
                 step = (TRACK_OFFSETS[0] - TRACK_OFFSETS[-1]) / (len(present) - 1)
                 offsets = [round(TRACK_OFFSETS[0] - index * step, 2) for index in range(len(present))]
             tracks = {net: yc + offsets[index] for index, net in enumerate(present)}

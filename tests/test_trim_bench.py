@@ -134,10 +134,25 @@ def test_probe_pass_takes_the_flip_point_it_is_given():
 
 def test_probe_decision_against_its_side_fails():
     schedule = bench.Schedule((2, 2), (bench.PROBE, bench.PROBE))
-    thresholds = {"a": {"centre": 0.5e-3, "upper": 0.4032}, "b": {"centre": 0.8e-3, "upper": 0.4041}}
+    thresholds = {"a": {"centre": 0.5e-3, "upper": 0.4032}, "b": {"centre": 0.5e-3, "upper": 0.4041}}
     time, found = traces(schedule, thresholds, contradict=("b", 1))
-    with pytest.raises(bench.BenchError, match="other side"):
+    with pytest.raises(bench.ProbeError, match="other side") as caught:
         bench.read_pass("second", schedule, time, found, 1.8, {"a": FLIP, "b": FLIP})
+    assert caught.value.missed == (("b", "centre"),)
+
+
+def test_contradicted_probe_is_searched_again(monkeypatch):
+    calls = []
+
+    def simulate(bench_self, tag, codes, brackets, temp, vdd, modes, flips):
+        calls.append(modes)
+        if len(calls) == 1:
+            raise bench.ProbeError("probe", [("a", "upper")])
+        return {}, {}
+
+    monkeypatch.setattr(bench.Bench, "simulate", simulate)
+    bench.Bench(None, None, 0.0, 0.0).measure("second", TrimCodes(), {}, (bench.PROBE, bench.PROBE), flips={})
+    assert calls == [(bench.PROBE, bench.PROBE), (bench.PROBE, bench.SEARCH)]
 
 
 def test_probe_far_from_its_transition_fails():

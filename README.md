@@ -94,8 +94,7 @@ A record holds one sample a line, `channel code`, in time order.
 
 ### Trim bench
 
-benches/trim.py (run by hand with `signoff sim offline/trim.toml trim --corner tt --at temp=0
---at pre_offset_mv=20 --at pre_gain_pct=2`) runs the procedure's own code choice (`first_pass_codes`, `second_pass_codes`)
+benches/trim.py runs the procedure's own code choice (`first_pass_codes`, `second_pass_codes`)
 against both channels on transistors, in one ngspice session driven through ngspice's shared
 library. The deck holds both channels with their sample drivers, bootstrap switches, arrays, trim
 switches, comparators and strobe drivers, and the reference decoupling. DAC bits 7 to 0 stay at
@@ -106,17 +105,20 @@ xinput_p, and the pre-trim gain error is added MIM on A's top plates over a base
 channels.
 
 Each pass is one transient from power-up. A slot is two clock periods: the input is sampled on
-one rising edge and compared on the next, and the bench then steps the input by half its last
-step towards the transition. The centre transition gives the offset, and the transition with
-bit 8 switched gives half the span. Every transition is found to within 20 uV, so the residuals
-are resolved to 0.04 mV and 0.01 %, under a tenth of a trim step. A transition outside its
-bracket widens that bracket fourfold, twice at most, and the run then fails.
+one rising edge and compared on the next. The centre transition gives the offset, and the
+transition with bit 8 switched gives half the span. A search finds a transition to within 40 uV:
+after each decision the bench steps the input by half its last step towards the transition, and
+the top-plate voltage between the last two levels is the comparator's flip point. A probe samples
+two levels about the expected transition and places it where the top-plate voltage at the strobe
+equals the flip point found at the same temperature and supply, which takes two slots where a
+search takes seven. A probe whose decision lies on the wrong side of the transition it gives
+fails the run. A search that misses its bracket widens it fourfold, twice at most.
 
-| Pass | Temperature and supply | Trim codes |
-|---|---|---|
-| first | 27 C, 1.8 V | offset 0, gain 32 on both channels |
-| second | 27 C, 1.8 V | from `first_pass_codes` |
-| residual | the run's temperature and the corner's supply | from `second_pass_codes` |
+| Pass | Temperature and supply | Trim codes | Centre | Upper |
+|---|---|---|---|---|
+| first | 27 C, 1.8 V | offset 0, gain 32 on both channels | search | probe |
+| second | 27 C, 1.8 V | from `first_pass_codes` | probe | probe |
+| residual | the run's temperature and the corner's supply | from `second_pass_codes` | search | probe |
 
 The bench prints offset_residual_mv and gain_residual_pct (A minus B), the codes of both passes,
 the transitions of the residual pass, passes and cpu_s.
@@ -133,5 +135,5 @@ the transitions of the residual pass, passes and cpu_s.
 | signoff/ | sign-off configuration, the locked limits and the open items |
 | tests/ | pytest tests, tests/faults/ (planted faults) |
 | layout/ | gdstk script of the capacitor array and the script of its image |
-| offline/ | configurations run by hand outside sign-off: the crossed corners (`make crossed`) and the trim bench |
+| offline/ | the crossed corners' configuration, run by hand outside sign-off (`make crossed`) |
 | doc/ | design review table, the array layout, crossed corners, sign-off CPU time and design-failure notes |
