@@ -18,8 +18,9 @@ Floorplan
 The array is two halves, p on the left and n on the right, and the n half is the exact mirror
 image of the p half. Each half is a grid of 16 columns and 40 rows at a pitch of 3.5 um across
 and 3.9 um up, with one capm unit centred in every cell. The 32 middle rows hold the binary
-array. Four rows above and four below hold the trim capacitors. A ring of 2 x 2 um dummy units
-surrounds each half, and the two inner ring columns share one met4 strip.
+array. Two rows above it and two below hold the offset trim, and the four rows below those hold
+the gain trim. A ring of 2 x 2 um dummy units surrounds each half, and the two inner ring
+columns share one met4 strip.
 
 .. list-table:: Units of one half
    :header-rows: 1
@@ -96,12 +97,22 @@ centre rows hold bits 4 to 0 and dummy_p, and the lower row is the upper one tur
 placed point-symmetrically about the centre, and their centroids fall exactly on it. The single
 unit of bit 0 and dummy_p share the two centre cells, half a pitch from the centre each way.
 
-Each trim bit is split between a row above and a row below the binary array in the same way, so
-bits 5 to 1 of both trims are centred exactly. Trim bit 0 has its place taken by a dummy in the
+Each offset-trim bit is split between a row above and a row below the binary array in the same
+way, so bits 5 to 1 are centred exactly. Offset bit 0 has its place taken by a dummy in the
 mirrored row, with both plates on the top plate, so it carries no charge.
 
+The gain-trim capacitors are not common-centroid. They sit together in the four rows next to the
+ports (bit 5 in two rows, bit 4 in one, bits 3 to 0 and a shorted dummy in the last), because an
+unselected gain plate is tied to its top plate and its wiring load then joins C_T. When each gain
+bit was split between rows above and below the array, its bus ran about 150 um along the side
+and carried more load than the small bits' capacitors, so the gain steps were far from binary
+(design-failure note Gain-trim steps on the drawn array). The trim procedure measures the gain
+step, so its matching does not matter. In the last row the small bits sit in order from the
+buses, and take the tracks furthest from the dummy ring below.
+
 The script counts the units of every net and computes every centroid before it writes the GDS,
-and stops if a count differs from the schematic or a centroid of bits 1 to 8 is off centre.
+and stops if a count differs from the schematic or a centroid of binary or offset bits 1 to 8
+is off centre.
 
 Dummies
 -------
@@ -118,16 +129,21 @@ The LVS schematic is ``cells/cdac_array.spice`` without its lines of wire estima
 ideal elements, and the estimates stand for wiring that the extraction now gives. The
 subcircuit in cells/ keeps the estimates for schematic runs of the converter.
 
-The extracted netlist (parasitics "c") holds 1,512 kit MIM devices, one for every drawn unit.
-Of these, 236 are the shorted dummies (232 on vss). Parallel units are not merged. It also holds
-518 wiring capacitors, 2,458 fF in all. Loading the two-side array costs ngspice about 0.3 s of
-CPU, so the device count matters little against the transistors of the converter benches.
+The extracted netlist (parasitics "c", ``make extracted``) holds 1,512 kit MIM devices, one for
+every drawn unit. Of these, 236 are the shorted dummies (232 on vss). It also holds 518 wiring
+capacitors, 2,236 fF in all. The kit's MIM subcircuit adds two series resistors and two inner
+nodes to every unit, so ``layout/merge_extracted.py`` writes the units of one size between the
+same two nets as one instance with m and mf set to their number, drops the shorted dummies and
+sums the wiring capacitors of each pair of nets. signoff/waitwin.toml simulates that netlist,
+which signoff matches against the schematic, and an AC run gives the same top-plate capacitance
+to seven digits as Magic's own netlist. The array's own configuration uses Magic's netlist.
 
 Results
 -------
 
 The figures below are extracted, from ``signoff run signoff/cdac_array.toml`` on commit
-4c0b1e2 (SIGNOFF PASS). They come from the testbench benches/cdac_bit_weights.sp on the
+4c0b1e2 (SIGNOFF PASS). The gain rows were moved after it, and the run on commit aede899 gave
+the same bit-weight errors to three digits, with the gain-plate figures in the table below. They come from the testbench benches/cdac_bit_weights.sp on the
 extracted netlist. It steps each bottom plate by vdd/4 through 50 ohm, with the top plates
 held to vdd/2 through 1 Gohm, and reads the step of each top plate. The LSB is the mean step of
 one binary unit (the sum of the nine bit steps over 511). A second run holds each top plate
@@ -246,9 +262,14 @@ The centre rows give bits 3 to 0 slightly more fringe to their top plate per uni
      - 26.9
      -
    * - gain_p5
-     - 10.7
-     - 17.2
-     - 38.3
+     - 10.6
+     - 16.5
+     - 10.3
+     -
+   * - gain_p0
+     - 0.2
+     - 1.9
+     - 4.6
      -
 
 The first three columns are read from the extracted netlist. The last is the bench's charge
@@ -259,8 +280,7 @@ The top plate of each side measures 5,567 fF at tt (6,724 fF at ss, 4,569 fF at 
 bench, against about 5,304 fF in the schematic with its 60 fF estimate. Of the 323 fF beyond the
 drawn units, 60 fF is to vss and the rest is fringe to the bottom plates, which grows the
 capacitors in proportion. The ratio of DAC to total top-plate capacitance, which sets full scale,
-therefore moves by only -0.1 %. The fringe raises the offset trim step by about 8 % and the gain
-trim step by about 6 %.
+therefore moves by only -0.1 %. The fringe raises the offset trim step by about 8 %.
 
 Sign-off
 --------

@@ -39,9 +39,10 @@ SIDE = {"binary": 2.0, "offset": 1.0, "gain": 1.5}
 TRACK_OFFSETS = [-1.65, -2.11, -2.57, -3.03, -3.49]
 TRACK_WIDTH = 0.32
 
-# bus order from the array outwards
-NETS = ["b8", "b7", "b6", "b5", "b4", "b3", "b2", "b1", "b0", "dummy",
-        "o5", "o4", "o3", "o2", "o1", "o0", "g5", "g4", "g3", "g2", "g1", "g0"]
+# bus order from the array outwards. The gain buses come first: they only reach the gain rows,
+# so no other bus lies between those rows and them, and the gain tracks stay short
+NETS = ["g5", "g4", "g3", "g2", "g1", "g0", "b8", "b7", "b6", "b5", "b4", "b3", "b2", "b1", "b0", "dummy",
+        "o5", "o4", "o3", "o2", "o1", "o0"]
 BUS_START = -4.25
 BUS_SPACE = 0.3
 
