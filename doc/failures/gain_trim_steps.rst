@@ -90,3 +90,15 @@ with a step of 0.2 % between codes 31 and 32. The skew bench at tt without misma
      - -1.277 %
    * - 31
      - -0.205 %
+
+A sweep of the trim bench over its 24 runs then met at ss and ff but left the gain residual at
+0.176 to 0.194 % at tt with +2 % (``signoff sim signoff/waitwin.toml trim``, commit aede899).
+The procedure had moved channel A from code 15 to 13, which lowered the gain by 0.057 % where two
+steps were due. Bits 0 and 1 had lost most of their step to their coupling with the tracks of
+neighbouring gain bits (2.7 fF between bits 0 and 1 and 3.1 fF between bits 1 and 2), which
+joins C_T whenever the two bits differ. Those tracks ran side by side through the field of
+binary and offset buses, which lay between the array and the gain buses. Giving the smallest
+bits the tracks furthest from the dummy ring changed nothing at tt. Placing the gain buses next
+to the array, so that only the gain rows' own tracks reach them, cut those couplings to 1.4 and
+1.9 fF, and the same runs at tt then gave 0.032 to 0.050 % with +2 % and 0.010 to 0.031 % with
+-2 % (commit d54e88c).
