@@ -60,8 +60,8 @@ DRIFT_WIDTH = 2e-3
 RETRY_WIDENING = 4
 RETRIES = 2
 
-# channel B's half span at the nominal gain code with the base MIM on the drawn array: the converter
-# bench's gain gives 0.386 V at tt, 0.388 V at ss and 0.382 V at ff, inside the first span bracket
+# channel B's half span at the nominal gain code with the base MIM on the drawn array: the trim
+# bench's residual passes give 0.396 V at tt, 0.398 V at ss and 0.395 V at ff
 EXPECTED_HALF_SPAN = 0.396
 
 # slot timing: a slot is two clock cycles, sample on the first rising edge and strobe on the next

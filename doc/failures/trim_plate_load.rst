@@ -67,3 +67,15 @@ with it, which the split trim rows cannot give. The remedy lies in the gain-trim
 trim scheme and is open, so skew_trimmed stays in signoff/pending. The same load reaches the top
 plate in the gain step itself, so gain_residual should be rerun on the extracted array. This has
 not been done on the shielded array.
+
+The remedy was then found in the layout and the switch together (design-failure note Gain-trim
+steps on the drawn array): the gain capacitors sit together in the rows next to the ports with
+their buses next to the array, and the top leg is one small nmos that only holds an unselected
+plate's dc level. The skew bench at tt without mismatch (``signoff sim signoff/waitwin.toml skew
+--corner tt --samples 0``, commit aede899) then gave -4.2, -0.8 and 4.0 ps at A's codes 13, 31
+and 51. Channel A's delay now follows its selected capacitance at 0.24 ps a code, as on the
+schematic array, so skew_trimmed misses by the tracking lag of C_T itself: 19 codes are 2 % of
+C_T and of a tracking time constant of about 0.25 ns. Meeting 3 ps at those codes needs a faster
+sampling network or a gain trim that leaves C_T alone, so skew_trimmed stays in signoff/pending.
+When the pre-trim gain mismatch comes from C_T itself, the trim restores both the gain and the
+time constant, and the shift cancels.

@@ -62,6 +62,8 @@ On a fresh machine, these two commands do all the set-up and run the work:
 `make signoff` runs the whole sign-off (`signoff run signoff/waitwin.toml`), as CI does in
 `.ci/run`. `make layout` draws the capacitor array, and `signoff run signoff/cdac_array.toml`
 signs it off on its own with DRC, LVS, extraction and its bit-weight row (doc/cdac_array.rst).
+`make extracted` extracts it with Magic and merges its parallel units into the netlist that
+every bench of signoff/waitwin.toml simulates.
 `make crossed` runs each block's shortest bench at the crossed corners of doc/crossed_corners.rst,
 outside sign-off.
 
