@@ -26,18 +26,19 @@ lvcm vcm_wire vcm 0.5n
 
 * differential input through 25 ohm a side
 * each level holds 50 ns around one sample, channel b first at 77 ns, channel a at 127 ns
-* levels in LSB: a -228.0 335.1 -20.0 448.6 -438.4 -75.5 65.4 215.2, b -216.3 354.1 -320.3 -372.5 -424.6 284.6 142.5 -72.3
-* no spacing is a power-of-two number of LSB, and every bit of both channels takes both values at
-* least twice for any offset within 6 LSB and gain within 4 %
+* levels in LSB: a -228.0 335.1 -17.25 448.6 -438.4 -75.5 65.4 215.2, b -216.3 354.1 -320.3 -372.5 -424.6 284.6 142.5 -72.3
+* every bit of both channels must take both values. Eight codes leave bits 0 and 1 to the channel's
+* own offset and gain, so a's third level sits mid-way in codes 494 and 495 at all three corners,
+* which gives it bit 1 high where the other seven had it low at ff
 vinput_p input_p 0 pwl(
 + 0n 0 5n 0.90000 50n 0.90000 52n 0.73102 100n 0.73102 102n 0.72188 150n 0.72188 152n 1.17664
-+ 200n 1.17664 202n 1.16180 250n 1.16180 252n 0.64977 300n 0.64977 302n 0.88438 350n 0.88438
++ 200n 1.17664 202n 1.16180 250n 1.16180 252n 0.64977 300n 0.64977 302n 0.88652 350n 0.88652
 + 352n 0.60898 400n 0.60898 402n 1.25047 450n 1.25047 452n 0.56828 500n 0.56828 502n 0.55750
 + 550n 0.55750 552n 1.12234 600n 1.12234 602n 0.84102 650n 0.84102 652n 1.01133 700n 1.01133
 + 702n 0.95109 750n 0.95109 752n 0.84352 800n 0.84352 802n 1.06812 850n 1.06812)
 vinput_n input_n 0 pwl(
 + 0n 0 5n 0.90000 50n 0.90000 52n 1.06898 100n 1.06898 102n 1.07812 150n 1.07812 152n 0.62336
-+ 200n 0.62336 202n 0.63820 250n 0.63820 252n 1.15023 300n 1.15023 302n 0.91563 350n 0.91563
++ 200n 0.62336 202n 0.63820 250n 0.63820 252n 1.15023 300n 1.15023 302n 0.91348 350n 0.91348
 + 352n 1.19102 400n 1.19102 402n 0.54953 450n 0.54953 452n 1.23172 500n 1.23172 502n 1.24250
 + 550n 1.24250 552n 0.67766 600n 0.67766 602n 0.95898 650n 0.95898 652n 0.78867 700n 0.78867
 + 702n 0.84891 750n 0.84891 752n 0.95648 800n 0.95648 802n 0.73188 850n 0.73188)

@@ -26,8 +26,8 @@ lvcm vcm_wire vcm 0.5n
 * differential input through 25 ohm a side
 * each level holds 50 ns around one sample, channel b first at 77 ns, channel a at 127 ns
 * levels in LSB: a 210.4 -207.3 -94.2 -437.4 -285.3 389.0 -385.3 440.4, b 115.1 229.6 -432.4 -250.6 -44.4 -356.0 23.9 437.8
-* no spacing is a power-of-two number of LSB, and every bit of both channels takes both values at
-* least twice for any offset within 6 LSB and gain within 4 %
+* every bit of both channels takes both values at tt (eight codes leave bits 0 and 1 to the
+* channel's own offset and gain, so a change of either can undo it)
 vinput_p input_p 0 pwl(
 + 0n 0 5n 0.90000 50n 0.90000 52n 0.98992 100n 0.98992 102n 1.06438 150n 1.06438 152n 1.07937
 + 200n 1.07937 202n 0.73805 250n 0.73805 252n 0.56219 300n 0.56219 302n 0.82641 350n 0.82641
