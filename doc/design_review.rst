@@ -124,18 +124,22 @@ The first cut was reviewed in the same way. Its findings follow.
      - Every gain-trim vcm leg was one 1 um lvt gate (about 11 kohm at ss), so A at gain code 31
        and B at 32 gave -50.2 ps of skew at ss, 1.7 V, 0 C.
      - gain_trim_switch's vcm leg scales with its capacitor, one dac_switch leg set per 148 fF
-       (gain_trim_switch to gain_trim_switch_32), and its top leg is as wide, because it carries
-       the charge of the plate's wiring load.
+       (gain_trim_switch to gain_trim_switch_32). On the drawn array the gain capacitors sit
+       together beside the ports with their buses next to the array, and the top leg is one
+       small nmos, so that an unselected bit's load stays small against its capacitor.
      - skew_trimmed row (the skew bench at A codes 13, 31 and 51 against B at 32, every
-       corner). The drawn array's coupling between trim plates still moves the instant by up to
-       3.7 ps at tt, as the design-failure note on that coupling records.
+       corner). Channel A's delay now follows its selected capacitance at about 0.24 ps a code,
+       so the row misses by the tracking lag of C_T itself (SKEW_TRIMMED_FIGURES) and stays in
+       signoff/pending, as the design-failure notes on the trim plate load and the gain-trim
+       steps record. gain_residual row, met (GAIN_RESIDUAL_FIGURES).
    * - R16
      - serious
      - The same leg left 3 LSB of tail on the top plate 4.17 ns after the MSB step at ss, 0 C,
        the likely cause of the unmet conversion_time and of the 0.556 % gain residual at ss,
        85 C.
      - As R15.
-     - conversion_time row on the extracted array; gain_residual row.
+     - conversion_time row on the extracted array (CONVERSION_TIME_FIGURES); gain_residual
+       row.
    * - R17
      - serious
      - The skew bench ramped for 1.5 ns after a 0.67 ns step, so it could not see a tracking
@@ -155,12 +159,16 @@ The first cut was reviewed in the same way. Its findings follow.
      - The sign-off run took 75 minutes on 8 cores, and a trim run needed about 25 CPU
        minutes against 2.
      - Kit devices sized by subcircuit parameters cost ngspice a copy of their model cards each,
-       so the scaled switches are written out size by size. The trim search runs in one
-       ngspice session. The converter bench runs 8 levels a channel, and the skew deck holds
-       the sampling network alone.
-     - The table in doc/cpu.rst (Sign-off CPU time), from the closing CI run: 233 CPU minutes,
-       but only with the trim bench left out, because on the drawn array a trim pass takes
-       about 13 minutes. The finding stays open under cpu_budget in signoff/pending.
+       so the scaled switches are written out size by size. Every bench runs with a 1 Tohm
+       shunt on each node, which cut the trim bench's Newton iterations by a factor of 3.6, and
+       simulates the extracted array with its parallel units merged. The trim bench runs in one
+       ngspice session, and only the first and residual passes search for the offset; the gain
+       and the second pass come from the top-plate voltage at two probe levels. The converter
+       bench runs 8 levels a channel, the skew deck holds the sampling network with the idle DAC
+       bits on one switch a side, and the planted low-bit fault is caught by the short
+       dac_steps row.
+     - The table in doc/cpu.rst (Sign-off CPU time), from the closing CI run: CPU_TOTAL CPU
+       minutes with every row of the specification that is built, the trim bench included.
    * - R20
      - minor
      - The kit's quasi-static model gives the 0.4 nF reference bank about 1 mohm of series
