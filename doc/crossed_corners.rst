@@ -4,8 +4,11 @@ Crossed corners
 Sign-off runs the three corners of the limits file. The specification's ranges also allow
 process, supply, temperature and passives to fall the other way, so each block's shortest
 bench was run once at the five crossed corners below, outside sign-off, by ``make crossed``
-(configuration ``offline/crossed.toml``, logs in ``build/crossed``). The runs were made on
-commit 7919d96 with the extracted array, and without mismatch.
+(configuration ``offline/crossed.toml``, logs in ``build/crossed``). The runs below were made on
+commit 69166f7 with the extracted array (gain capacitors beside the ports, small nmos top legs),
+and without mismatch. A first set on commit 7919d96, before the gain-trim rows and switch were
+changed, gave the same device_stress figures, converter errors of 0.71 to 0.93 LSB and skew at
+the trimmed codes up to 10.2 ps.
 
 .. list-table:: Crossed corners
    :header-rows: 1
@@ -49,18 +52,19 @@ commit 7919d96 with the extracted array, and without mismatch.
      - Result
    * - converter (every analog block, logic through d_cosim)
      - max_error_lsb, 1 LSB
-     - met at every crossed corner: 0.71, 0.93, 0.84, 0.77 and 0.78 LSB in the order above
+     - met at every crossed corner: 0.48, 0.42, 0.59, 0.53 and 0.52 LSB in the order above
    * - device_stress (bootstrap_switch, sample_driver, clock_buffer), 0 and 85 C
      - 1.8 V devices 1.95 V, thick devices 5.0 V, junctions 0.3 V
      - missed at ss_hot_high_supply, 85 C (1.958 V on a 1.8 V device, 2 of 10 runs outside),
        met elsewhere; thick devices at most 3.29 V, junctions at most 0.24 V
    * - skew at the trimmed gain codes (sampling network)
      - skew_ps, 3 ps
-     - missed: up to 10.2 ps at ss_passives_low with A at code 13, 5.4 ps at
-       ss_hot_high_supply with A at code 51
+     - missed: -6.7 and 6.1 ps at ss_hot_high_supply with A at codes 13 and 51, -6.5 and 5.5 ps
+       at ff_passives_high; within -0.9 to 0.6 ps at code 31 everywhere. The shift follows the
+       selected capacitance, as at the signed-off corners
    * - comparator_drift (comparator), no mismatch
      - both comparators decide and their offsets bisect
-     - 0 to 10 uV at every crossed corner, which shows only that the comparator works there
+     - 0 at every crossed corner, which shows only that the comparator works there
 
 The comparator's drift needs mismatch samples, and the array alone sees only the capacitor
 corner, whose two ends the signed-off corners already reach. The missed figures stand in

@@ -3,8 +3,8 @@ Design review
 
 The architecture was reviewed before design work began. Each finding below gives the failing
 case found in the plan, its severity, the fix taken, and the test or run that covers it. The
-figures named in the last column come from the sign-off run recorded in the README, on the
-schematic, unless a row says otherwise.
+figures named in the last column come from the sign-off run recorded in the README, on
+transistors with the capacitor array extracted, unless a row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -129,16 +129,16 @@ The first cut was reviewed in the same way. Its findings follow.
        small nmos, so that an unselected bit's load stays small against its capacitor.
      - skew_trimmed row (the skew bench at A codes 13, 31 and 51 against B at 32, every
        corner). Channel A's delay now follows its selected capacitance at about 0.24 ps a code,
-       so the row misses by the tracking lag of C_T itself (SKEW_TRIMMED_FIGURES) and stays in
+       so the row misses by the tracking lag of C_T itself (-6.1 to 7.4 ps at ss in the CI run on commit a4d4bc8) and stays in
        signoff/pending, as the design-failure notes on the trim plate load and the gain-trim
-       steps record. gain_residual row, met (GAIN_RESIDUAL_FIGURES).
+       steps record. gain_residual row, met (-0.111 to 0.101 % over the 24 runs of that CI run).
    * - R16
      - serious
      - The same leg left 3 LSB of tail on the top plate 4.17 ns after the MSB step at ss, 0 C,
        the likely cause of the unmet conversion_time and of the 0.556 % gain residual at ss,
        85 C.
      - As R15.
-     - conversion_time row on the extracted array (CONVERSION_TIME_FIGURES); gain_residual
+     - conversion_time row on the extracted array (82.2 and 80.0 ns in the CI run on commit a4d4bc8); gain_residual
        row.
    * - R17
      - serious
@@ -167,7 +167,7 @@ The first cut was reviewed in the same way. Its findings follow.
        bench runs 8 levels a channel, the skew deck holds the sampling network with the idle DAC
        bits on one switch a side, and the planted low-bit fault is caught by the short
        dac_steps row.
-     - The table in doc/cpu.rst (Sign-off CPU time), from the closing CI run: CPU_TOTAL CPU
+     - The table in doc/cpu.rst (Sign-off CPU time), from the closing CI run: 194.9 CPU
        minutes with every row of the specification that is built, the trim bench included.
    * - R20
      - minor

@@ -21,30 +21,32 @@ through matched hand-drawn drivers, so routed logic never times a sample.
 
 ## Results
 
-Figures come from `bash .ci/run` (`signoff run signoff/waitwin.toml`) on commit 3ed3562 in a clean
+Figures come from `bash .ci/run` (`signoff run signoff/waitwin.toml`) on commit a4d4bc8 in a clean
 clone, on transistors with the capacitor array extracted from its layout and every other block as
-schematic with estimated wire loads, unless a row names another run.
+schematic with estimated wire loads, unless a row names another run. The run ended SIGNOFF OPEN
+for waitwin and SIGNOFF PASS for the array's own configuration.
 
 | Row | Limit | Result | Where |
 |---|---|---|---|
-| conversion_typical: largest code error after each channel's line fit, logic as kit transistors | 1 LSB | 0.77 LSB | converter_gates, tt |
-| conversion_corners: the same, logic in Icarus through d_cosim | 1 LSB | 0.62, 0.75, 0.93 LSB | converter, tt, ss, ff |
+| conversion_typical: largest code error after each channel's line fit, logic as kit transistors | 1 LSB | 0.56 LSB | converter_gates, tt |
+| conversion_corners: the same, logic in Icarus through d_cosim | 1 LSB | 0.54, 0.52, 0.59 LSB | converter, tt, ss, ff |
 | power at 20 MS/s, reference charge included | 1.2 mW | 0.76 mW | converter_gates, tt |
-| sampling-instant skew, mean ± 3 sigma of 30 mismatch samples | ±10 ps | -3.3 to 2.6, -7.5 to 7.0, -2.8 to 2.0 ps | skew, tt, ss, ff |
-| skew_trimmed: skew at A's gain codes 13, 31 and 51 against B at 32, no mismatch | ±3 ps | unmet: 1.1, -2.3, 3.7 ps at tt, 4.5, -1.0, 10.1 ps at ss, 2.8, -2.7, 1.9 ps at ff | skew |
-| conversion time, all 10 bits and sampling | 100 ns | 80.4 ns at 0 C, 79.9 ns at 85 C | conversion_time, ss, 1.7 V |
-| offset and gain residual after trim, trim_mismatch | ±1.56 mV, ±0.15 % | not in the sign-off run; by hand on the schematic array -0.43 to 0.91 mV and -0.200 % (unmet) at ff, 0 C | trim, `signoff sim` |
+| offset residual after trim, pre-trim ±20 mV and ±2 %, 0 and 85 C | ±1.56 mV | -0.22 to 0.10, -0.24 to 0.12, -0.30 to 0.29 mV | trim, tt, ss, ff |
+| gain residual after trim, the same runs | ±0.15 % | 0.010 to 0.050, -0.104 to 0.056, -0.111 to 0.101 % | trim, tt, ss, ff |
+| trim_mismatch: the same after trim with 5 mismatch samples, +20 mV and +2 %, 0 C | ±1.56 mV, ±0.15 % | -0.12 to 0.23 mV, 0.036 to 0.125 % | trim, tt |
+| sampling-instant skew, mean ± 3 sigma of 30 mismatch samples | ±10 ps | -3.9 to 3.1, -7.0 to 6.7, -3.5 to 2.5 ps | skew, tt, ss, ff |
+| skew_trimmed: skew at A's gain codes 13, 31 and 51 against B at 32, no mismatch | ±3 ps | unmet: -4.9, -0.9, 4.2 ps at tt, -6.1, 0.7, 7.4 ps at ss, -3.8, -0.2, 3.3 ps at ff | skew |
+| conversion time, all 10 bits and sampling | 100 ns | 82.2 ns at 0 C, 80.0 ns at 85 C | conversion_time, ss, 1.7 V |
+| dac_steps: largest DAC bit-step error of a channel through its switches | 0.25 LSB | 0.051, 0.038, 0.055 LSB | dac_steps, tt, ss, ff |
 | SNDR, model agreement, interleave spur | | not measured: the model is not built | |
-| bootstrap switch stress: gate, source and drain of any 1.8 V device, inputs 0.3 to 1.5 V | 1.95 V | 1.836 to 1.842, 1.828 to 1.839, 1.933 to 1.935 V at tt, ss, ff | device_stress, every corner at 0 and 85 C |
+| bootstrap switch stress: gate, source and drain of any 1.8 V device, inputs 0.3 to 1.5 V | 1.95 V | 1.836 to 1.842, 1.828 to 1.841, 1.933 to 1.935 V at tt, ss, ff | device_stress, every corner at 0 and 85 C |
 | bootstrap switch stress: the same for the thick-oxide devices | 5.0 V | 3.16 to 3.17, 3.10, 3.23 V | the same runs |
 | bootstrap switch stress: largest junction forward bias | 0.3 V | 0.142 to 0.148, 0.218 to 0.226, 0.159 to 0.168 V | the same runs |
-| comparator offset drift between two comparators from 27 C and 1.8 V to the corner at 0 and 85 C, 3 sigma of 30 samples | ±0.3 mV | -0.20 to 0.25 mV at tt; unmet at ss, 85 C (-0.39 to 0.45 mV) and ff, 0 C (-0.31 to 0.27 mV) | comparator_drift; tt in the CI run, ss and ff by `signoff sim` on commit 3ed3562 after it |
-| capacitor array alone: largest bit-weight error, extracted | 0.25 LSB | 0.046 to 0.056 LSB | cdac_bit_weights, signoff/cdac_array.toml |
+| comparator offset drift between two comparators from 27 C and 1.8 V to the corner at 0 and 85 C, 3 sigma of 30 samples | ±0.3 mV | -0.20 to 0.25 mV at tt, -0.06 to 0.06 mV at ss, 0 C, -0.22 to 0.25 mV at ff, 85 C; unmet at ss, 85 C (-0.39 to 0.45 mV) and ff, 0 C (-0.31 to 0.27 mV) | comparator_drift |
+| capacitor array alone: largest bit-weight error, extracted | 0.25 LSB | 0.038 to 0.056 LSB | cdac_bit_weights, signoff/cdac_array.toml |
 
-The trim figures come from runs of the trim bench by hand at single points (commits 87ab2a9 and
-76b3adc, on the schematic array before the array was drawn), not from the CI run. On the drawn
-array a trim run takes several times its CPU share, so the bench is not in the sign-off run and
-runs by hand through `offline/trim.toml`. Every unmet or unbuilt item stands in signoff/pending
+The planted faults were caught in the same run: dac_bit2_weight by the dac_steps row (4.05 LSB)
+and cdac_swapped_units by the array's LVS. Every unmet or unbuilt item stands in signoff/pending
 with its reason.
 
 ## Set-up and use
@@ -77,7 +79,7 @@ outside sign-off.
 | clk_in | in | 120 MHz; a rising edge samples |
 | reset_n | in | asynchronous assertion, deassertion synchronised in the logic |
 | offset_trim_a[6:0], offset_trim_b[6:0] | in | bit 6 sign (1 = negative), bits 5:0 magnitude, about 0.45 mV a step; static |
-| gain_trim_a[5:0], gain_trim_b[5:0] | in | 32 is nominal, about 0.105 % a step; static |
+| gain_trim_a[5:0], gain_trim_b[5:0] | in | 32 is nominal, about 0.09 % a step on the drawn array with its switches (0.105 % by the capacitors alone); static |
 | dout[9:0] | out | offset binary, 512 at zero input |
 | dout_valid, dout_channel | out | one clk cycle in six; channel 0 is A |
 
