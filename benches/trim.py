@@ -579,6 +579,9 @@ def read_pass(tag, schedule, time, traces, vdd, flips=None):
                         found_flips[channel] = flip
                 else:
                     flip = found_flips.get(channel, (flips or {}).get(channel))
+                    if flip is None and any(missed_channel == channel for missed_channel, _, _ in missed):
+                        # the search that gives it missed its bracket, and the pass runs again
+                        continue
                     if flip is None:
                         raise BenchError("no search at this temperature and supply gave a flip point")
                     found[phase] = probed_transition(levels, decisions, tops, flip)

@@ -132,6 +132,16 @@ def test_probe_pass_takes_the_flip_point_it_is_given():
         bench.read_pass("second", schedule, time, found, 1.8)
 
 
+def test_probe_waits_for_a_search_that_missed():
+    # channel b's centre lies outside its search, so its upper probe has no flip point yet
+    schedule = bench.Schedule((3, 2), (bench.SEARCH, bench.PROBE))
+    thresholds = {"a": {"centre": 0.5e-3, "upper": 0.40335}, "b": {"centre": 9e-3, "upper": 0.4055}}
+    time, found = traces(schedule, thresholds)
+    with pytest.raises(bench.BracketError) as caught:
+        bench.read_pass("first", schedule, time, found, 1.8)
+    assert caught.value.missed == (("b", "centre"),)
+
+
 def test_probe_decision_against_its_side_fails():
     schedule = bench.Schedule((2, 2), (bench.PROBE, bench.PROBE))
     thresholds = {"a": {"centre": 0.5e-3, "upper": 0.4032}, "b": {"centre": 0.5e-3, "upper": 0.4041}}
