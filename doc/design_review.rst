@@ -129,7 +129,7 @@ The first cut was reviewed in the same way. Its findings follow.
        small nmos, so that an unselected bit's load stays small against its capacitor.
      - skew_trimmed row (the skew bench at A codes 13, 31 and 51 against B at 32, every
        corner). Channel A's delay now follows its selected capacitance at about 0.24 ps a code,
-       so the row misses by the tracking lag of C_T itself (-6.1 to 7.4 ps at ss in the CI run on commit a4d4bc8) and stays in
+       so the row misses by the tracking lag of C_T itself (-6.1 to 7.4 ps at ss in the CI run on commit a9cec50) and stays in
        signoff/pending, as the design-failure notes on the trim plate load and the gain-trim
        steps record. gain_residual row, met (-0.111 to 0.101 % over the 24 runs of that CI run).
    * - R16
@@ -138,7 +138,7 @@ The first cut was reviewed in the same way. Its findings follow.
        the likely cause of the unmet conversion_time and of the 0.556 % gain residual at ss,
        85 C.
      - As R15.
-     - conversion_time row on the extracted array (82.2 and 80.0 ns in the CI run on commit a4d4bc8); gain_residual
+     - conversion_time row on the extracted array (82.2 and 80.0 ns in the CI run on commit a9cec50); gain_residual
        row.
    * - R17
      - serious
@@ -167,7 +167,7 @@ The first cut was reviewed in the same way. Its findings follow.
        bench runs 8 levels a channel, the skew deck holds the sampling network with the idle DAC
        bits on one switch a side, and the planted low-bit fault is caught by the short
        dac_steps row.
-     - The table in doc/cpu.rst (Sign-off CPU time), from the closing CI run: 194.9 CPU
+     - The table in doc/cpu.rst (Sign-off CPU time), from the closing CI run: 186.8 CPU
        minutes with every row of the specification that is built, the trim bench included.
    * - R20
      - minor

@@ -1,15 +1,15 @@
 Gain-trim steps on the drawn array
 ==================================
 
-The first trim run on the drawn array with the probe passes (``signoff sim signoff/waitwin.toml
-trim --corner tt --at temp=0 --at pre_offset_mv=20 --at pre_gain_pct=2``, commit 51b437c)
-stopped in the procedure's own check: channel A's gain moved by 0.0642 % a code over -17 codes,
-against a window of 0.0675 to 0.15 % and a plan of 0.105 %. After the gain rows were redrawn
-(below) the run at -2 % stopped the same way with 0.0418 % a code, and the run at +2 % ended with
-a gain residual of 0.72 %. The second pass had moved channel A from code 15 to code 12, and that
-raised its gain instead of lowering it. Both passes bisected with the comparator, so this was no
-error of the probes: the same bench with searches for both transitions gave a gain mismatch of
-0.291 % at code 15 and 0.747 % at code 12.
+The first trim run on the drawn array that reached its second pass, with searches for both
+transitions and the shunt option (``signoff sim`` of the trim bench at tt, 0 C, +20 mV, +2 %, on
+commit 0f49aa3 with the merged array), stopped in the procedure's own check: channel A's gain
+moved by 0.0642 % a code over -17 codes, against a window of 0.0675 to 0.15 % and a plan of
+0.105 %. After the gain rows were redrawn (below), the bench with probe passes stopped the same
+way at -2 % with 0.0418 % a code, and at +2 % ended with a gain residual of 0.72 %. The second
+pass had moved channel A from code 15 to code 12, and that raised its gain instead of lowering
+it. This was no error of the probes: the same bench with searches for both transitions gave a
+gain mismatch of 0.291 % at code 15 and 0.747 % at code 12.
 
 Cause
 -----
@@ -102,3 +102,7 @@ bits the tracks furthest from the dummy ring changed nothing at tt. Placing the 
 to the array, so that only the gain rows' own tracks reach them, cut those couplings to 1.4 and
 1.9 fF, and the same runs at tt then gave 0.032 to 0.050 % with +2 % and 0.010 to 0.031 % with
 -2 % (commit d54e88c).
+
+In the closing CI run (commit a9cec50) the gain residual lay within -0.111 to 0.101 % over the
+24 runs of gain_residual and within 0.036 to 0.125 % over the five mismatch samples of
+trim_mismatch_gain.

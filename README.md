@@ -21,7 +21,7 @@ through matched hand-drawn drivers, so routed logic never times a sample.
 
 ## Results
 
-Figures come from `bash .ci/run` (`signoff run signoff/waitwin.toml`) on commit a4d4bc8 in a clean
+Figures come from `bash .ci/run` (`signoff run signoff/waitwin.toml`) on commit a9cec50 in a clean
 clone, on transistors with the capacitor array extracted from its layout and every other block as
 schematic with estimated wire loads, unless a row names another run. The run ended SIGNOFF OPEN
 for waitwin and SIGNOFF PASS for the array's own configuration.
@@ -115,8 +115,9 @@ after each decision the bench steps the input by half its last step towards the 
 the top-plate voltage between the last two levels is the comparator's flip point. A probe samples
 two levels about the expected transition and places it where the top-plate voltage at the strobe
 equals the flip point found at the same temperature and supply, which takes two slots where a
-search takes seven. A probe whose decision lies on the wrong side of the transition it gives
-fails the run. A search that misses its bracket widens it fourfold, twice at most.
+search takes seven. A probe whose decision lies more than 0.2 mV on the wrong side of the
+transition it gives runs the pass again with a search for that transition, and a search that
+misses its bracket widens it fourfold. A pass is tried three times at most.
 
 | Pass | Temperature and supply | Trim codes | Centre | Upper |
 |---|---|---|---|---|
