@@ -1,8 +1,9 @@
-* gain_trim_switch: static, bottom to vcm when selected, else bottom to its own top plate
+* gain_trim_switch: static, bottom to vcm when selected, else held at its own top plate
 
 * the vcm leg scales with the capacitor, one dac_switch leg set (7 um and 14 um) per 27.2 gain
 * units (148 fF), so every gain bit relaxes with the DAC's own 0.13 ns and the sampling instant
-* moves with the total selected capacitance only, about 0.13 ps a code at tt.
+* moves with the total selected capacitance only (0.24 ps a code at tt in the skew bench on the
+* extracted array).
 * gain_trim_switch is bit 0 (one 5.45 fF unit), gain_trim_switch_2 to gain_trim_switch_32 the others,
 * each written out for the same reason as dac_switch.
 .subckt gain_trim_switch select bottom top vcm vdd vss
@@ -19,8 +20,8 @@ xcm_p bottom select_b vcm vdd sky130_fd_pr__pfet_01v8_lvt l=0.35 w=0.52 ad=0.150
 * top leg, one small lvt nmos
 * an unselected plate follows its top plate through its own capacitor, so the leg only holds its
 * dc level. Its channel and junctions join C_T while the bit is unselected and leave it when the
-* bit is selected, so they are kept near 2 % of the bit (a transmission gate of 2 and 4 um made
-* bits 0 to 2 step backwards). Above about 1.2 V on the top plate it opens and the plate floats on its
+* bit is selected, so they are kept near 2 % of bits 4 and 5 and at the 0.42 um minimum below (a
+* transmission gate of 2 and 4 um made bits 0 to 2 step backwards). Above about 1.2 V on the top plate it opens and the plate floats on its
 * capacitor, which it follows to within its wiring load over 5.45 fF a unit.
 xtop_n bottom select_b top vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends gain_trim_switch
