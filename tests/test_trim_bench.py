@@ -336,6 +336,84 @@ def test_reduced_channel_fails_on_another_channel(monkeypatch, tmp_path):
         bench.reduced_channel()
 
 
+def switch_level(lines, inputs):
+    # static CMOS at switch level: a node takes the rail that its conducting devices join it to
+    devices = [line.split()[1:6] for line in lines if line.startswith("x") and "fet" in line.split()[5]]
+    values = dict(inputs, vdd=1, vss=0)
+    for _ in range(len(devices)):
+        groups = {node: node for device in devices for node in (device[0], device[2])}
+
+        def root(node):
+            while groups[node] != node:
+                node = groups[node]
+            return node
+
+        for drain, gate, source, _, model in devices:
+            if values.get(gate) == (1 if "nfet" in model else 0):
+                groups[root(drain)] = root(source)
+        driven = {root(rail): value for rail, value in (("vdd", 1), ("vss", 0)) if rail in groups}
+        if root("vdd") == root("vss"):
+            raise AssertionError(f"vdd and vss short with {inputs}")
+        updated = dict(values, **{node: driven[root(node)] for node in groups if root(node) in driven})
+        if updated == values:
+            return values
+        values = updated
+    raise AssertionError("the switch's logic does not settle")
+
+
+@pytest.mark.parametrize("name", list(bench.REDUCED_SWITCHES))
+def test_reduced_switch_keeps_its_legs_and_logic(name):
+    family = bench.REDUCED_SWITCHES[name]
+    cell = bench.cell_subcircuit(family, name)
+    reduced = bench.reduced_switch(name)
+    assert reduced[0] == cell[0].replace(f".subckt {name} ", f".subckt trim_{name} ")
+    legs = [line for line in cell if line.split()[0] in bench.SWITCH_LEGS[family]]
+    assert [line for line in reduced if line.startswith("x")] == legs
+    assert [line for line in reduced if line.startswith("c")] == [line for line in cell if line.startswith("c")]
+
+    # each driven gate as the cell's own inverters and nor set it, for every control state the bench uses
+    gates = bench.SWITCH_GATES[family]
+    controls = cell[0].split()[2:2 + len(next(iter(gates.values()))) - 1]
+    states = [(0,), (1,)] if len(controls) == 1 else [(0, 0), (1, 0), (0, 1)]
+    for state in states:
+        values = switch_level(cell, dict(zip(controls, state)))
+        for gate, (constant, *weights) in gates.items():
+            assert constant + sum(weight * value for weight, value in zip(weights, state)) == values[gate], (gate, state)
+    assert sum(line.startswith("bdrive_") for line in reduced) == len(gates)
+
+
+def test_switch_gate_expressions():
+    lines = bench.reduced_switch("dac_switch")
+    assert "bdrive_gate_refp gate_refp vss v=v(vdd,vss)-v(to_vrefp,vss)" in lines
+    assert "bdrive_gate_cm gate_cm vss v=v(vdd,vss)-v(to_vrefp,vss)-v(to_vrefn,vss)" in lines
+    assert "bdrive_select_b select_b vss v=v(vdd,vss)-v(select,vss)" in bench.reduced_switch("gain_trim_switch_8")
+
+
+def test_switch_instances_keep_the_channels_wiring():
+    channel = [line.split() for line in (ROOT / "cells" / "channel.spice").read_text().splitlines()
+               if line.startswith(("xoffset_", "xgain_", "xswitch_p8 ", "xswitch_n8 "))]
+    reduced = {line.split()[0]: line.split() for line in bench.reduced_channel() if line.startswith("x")}
+    assert len(channel) == 26
+    for line in channel:
+        assert reduced[line[0]] == line[:-1] + [f"trim_{line[-1]}"], line[0]
+    for side in "pn":
+        assert reduced[f"xswitch_{side}_idle"][-1] == "trim_dac_switch_256"
+
+
+def test_reduced_switch_fails_on_another_cell(monkeypatch, tmp_path):
+    (tmp_path / "cells").mkdir()
+    text = (ROOT / "cells" / "dac_switch.spice").read_text()
+    (tmp_path / "cells" / "dac_switch.spice").write_text(text.replace("xcm_n bottom gate_cm ", "xcm_n bottom gate_vcm "))
+    monkeypatch.setattr(bench, "ROOT", tmp_path)
+    with pytest.raises(bench.BenchError, match="no longer"):
+        bench.reduced_switch("dac_switch")
+    with pytest.raises(bench.BenchError, match="missing"):
+        bench.reduced_switch("gain_trim_switch")
+    (tmp_path / "cells" / "gain_trim_switch.spice").write_text(".subckt gain_trim_switch_2 select bottom\n.ends\n")
+    with pytest.raises(bench.BenchError, match="no subcircuit gain_trim_switch$"):
+        bench.reduced_switch("gain_trim_switch")
+
+
 def test_codes_become_control_levels():
     levels = bench.code_levels(TrimCodes(offset_a=-5, gain_a=40, offset_b=3, gain_b=32))
     # -5 is pins 1000101: lower bits 2 and 0
