@@ -14,4 +14,6 @@ The last decisions of a search are taken within about 40 uV of the comparator's 
 the latch starts from a few tens of microvolts, so an integration error of that order on the held
 top plates can turn a decision and move the transition by a search step or more.
 
-The bench keeps the default tolerance.
+The bench keeps the default tolerance. With one-slot probes (commit a213832) the same case at
+tt, 0 C, +20 mV and +2 % gave -0.196 mV and 0.0323 % at the default tolerance and -0.184 mV
+and 0.0322 % with ``option reltol=5e-4``, so the default stays well inside a trim step.
