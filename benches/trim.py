@@ -36,17 +36,14 @@ BASE_MIM_PCT = 2.0
 SHIFTED_DEVICE = "@m.xchannel_a.xcomparator.xinput_p.msky130_fd_pr__nfet_01v8[delvto]"
 
 # A search phase bisects a transition with the comparator, one decision a slot. A probe phase
-# samples one level at the expected transition and finds it where the differential top-plate
-# voltage at the strobe, moved along the top plate's slope, equals the flip point. The flip point
-# is the top-plate voltage at which the same comparator flipped in a search at the same
-# temperature and supply, and the slope is the line through that search's levels and top-plate
-# voltages. The offset at 27 C comes from a search, and the gain and the second pass from probes,
-# which take one slot where a search takes seven.
+# samples two levels about the expected transition and finds it where the differential top-plate
+# voltage at the strobe equals the flip point, the top-plate voltage at which the same comparator
+# flipped in a search at the same temperature and supply. The offset at 27 C comes from a search,
+# and the gain and the second pass from probes, which take two slots where a search takes seven.
 SEARCH, PROBE = "search", "probe"
-PROBE_SLOTS = 1
+PROBE_SLOTS = 2
+MIN_PROBE_WIDTH = 1e-3
 MAX_EXTRAPOLATION = 10e-3
-# the top plate follows the input while tracking, so a search's slope far from 1 is a misread
-SLOPE_RANGE = (0.5, 2.0)
 # a probe's decision must agree with its level's side of the transition beyond this distance
 # (0.05 % of the span), or the pass is run again with a search for that transition
 PROBE_AGREEMENT = 0.2e-3
@@ -193,10 +190,27 @@ def waves(schedule, brackets):
                 areas = [width / 2 ** (step + 1) for step in range(len(slots))]
                 windows = [schedule.update_window(slot) for slot in slots]
                 result[f"weight_{phase}_{channel}"] = weight_wave(windows, areas)
+                result[f"probe_{phase}_{channel}"] = [(0.0, 0.0), (1.0, 0.0)]
             else:
-                # a probe holds the bracket's own level
                 result[f"weight_{phase}_{channel}"] = [(0.0, 0.0), (1.0, 0.0)]
+                result[f"probe_{phase}_{channel}"] = probe_wave(schedule, slots, probe_offsets(width))
     return result
+
+
+def probe_offsets(width):
+    half = max(width, MIN_PROBE_WIDTH) / 2
+    return [-half, half]
+
+
+def probe_wave(schedule, slots, offsets):
+    # each level is set in the update window before its slot and held until the next
+    points, value = [(0.0, 0.0)], 0.0
+    for slot, offset in zip(slots, offsets):
+        start = schedule.update_window(slot - 1)[0]
+        points += [(start, value), (start + RAMP, offset)]
+        value = offset
+    end = schedule.update_window(slots[-1])[0]
+    return points + [(end, value), (end + RAMP, 0.0)]
 
 
 # trim codes to control levels
@@ -266,36 +280,29 @@ def transition(levels, decisions):
     return 0.5 * (below + above)
 
 
-@dataclass(frozen=True)
-class FlipPoint:
-    top: float
-    slope: float
-
-
 def flip_point(levels, decisions, tops, found):
     # the top-plate voltage at the transition, between the two levels that bracket it
     low = max((level, top) for level, decision, top in zip(levels, decisions, tops) if not decision)
     high = min((level, top) for level, decision, top in zip(levels, decisions, tops) if decision)
     if high[0] - low[0] <= 0:
-        top = 0.5 * (low[1] + high[1])
-    else:
-        top = low[1] + (high[1] - low[1]) * (found - low[0]) / (high[0] - low[0])
-    slope = np.polyfit(levels, tops, 1)[0]
-    if not SLOPE_RANGE[0] <= abs(slope) <= SLOPE_RANGE[1]:
-        raise BenchError(f"the top-plate voltage moved {slope:.4f} V a volt of input over the search, "
-                         f"outside {SLOPE_RANGE[0]:g} to {SLOPE_RANGE[1]:g}")
-    return FlipPoint(top, slope)
+        return 0.5 * (low[1] + high[1])
+    return low[1] + (high[1] - low[1]) * (found - low[0]) / (high[0] - low[0])
 
 
-def probed_transition(level, decision, top, flip):
-    # the level at which the top-plate voltage reaches the flip point along the search's slope
-    found = level + (flip.top - top) / flip.slope
-    if abs(found - level) > MAX_EXTRAPOLATION:
+def probed_transition(levels, decisions, tops, flip):
+    # the level at which the top-plate voltage equals the flip point, by the line through the probes
+    (level_1, level_2), (top_1, top_2) = levels, tops
+    if abs(top_2 - top_1) < 1e-9 or abs(level_2 - level_1) < 1e-9:
+        raise BenchError(f"the probes at {1e3 * level_1:+.4f} and {1e3 * level_2:+.4f} mV gave top-plate "
+                         f"voltages {1e3 * top_1:+.4f} and {1e3 * top_2:+.4f} mV that set no slope")
+    found = level_1 + (flip - top_1) * (level_2 - level_1) / (top_2 - top_1)
+    if abs(found - 0.5 * (level_1 + level_2)) > MAX_EXTRAPOLATION:
         raise BenchError(f"the transition at {1e3 * found:+.4f} mV lies more than {1e3 * MAX_EXTRAPOLATION:g} mV "
-                         f"from the probe at {1e3 * level:+.4f} mV")
-    if abs(level - found) > PROBE_AGREEMENT and decision != (level > found):
-        raise ProbeError(f"the probe at {1e3 * level:+.4f} mV decided {int(decision)} on the other side of "
-                         f"the transition at {1e3 * found:+.4f} mV that its top-plate voltage gives")
+                         f"from the probes at {1e3 * level_1:+.4f} and {1e3 * level_2:+.4f} mV")
+    for level, decision in zip(levels, decisions):
+        if abs(level - found) > PROBE_AGREEMENT and decision != (level > found):
+            raise ProbeError(f"the probe at {1e3 * level:+.4f} mV decided {int(decision)} on the other side of "
+                             f"the transition at {1e3 * found:+.4f} mV that its top-plate voltage gives")
     return found
 
 
@@ -465,13 +472,14 @@ def channel_lines(channel):
     lines.append(f"bdirection_{channel} direction_{channel} 0 v=-tanh(40*(v(decision_{channel})/v(bench)-0.5))")
     for phase in PHASES:
         lines += [f"vbracket_{phase}_{channel} bracket_{phase}_{channel} 0 0",
+                  f"vprobe_{phase}_{channel} probe_{phase}_{channel} 0 pwl(0 0 1 0)",
                   f"vweight_{phase}_{channel} weight_{phase}_{channel} 0 pwl(0 0 1 0)",
                   f"bstep_{phase}_{channel} 0 state_{phase}_{channel} "
                   f"i=v(weight_{phase}_{channel})*v(direction_{channel})",
                   f"cstate_{phase}_{channel} state_{phase}_{channel} 0 {STATE_CAP}",
                   f"rstate_{phase}_{channel} state_{phase}_{channel} 0 1e12"]
-    level = (f"v(bracket_centre_{channel})+v(state_centre_{channel})"
-             f"+v(select_upper)*(v(bracket_upper_{channel})+v(state_upper_{channel}))")
+    level = (f"v(bracket_centre_{channel})+v(state_centre_{channel})+v(probe_centre_{channel})"
+             f"+v(select_upper)*(v(bracket_upper_{channel})+v(state_upper_{channel})+v(probe_upper_{channel}))")
     lines += [f"blevel_{channel} level_{channel} 0 v={level}",
               f"binput_p_{channel} input_p_{channel} 0 v={VCM}+0.5*v(level_{channel})",
               f"binput_n_{channel} input_n_{channel} 0 v={VCM}-0.5*v(level_{channel})",
@@ -636,9 +644,7 @@ def read_pass(tag, schedule, time, traces, vdd, flips=None):
                         continue
                     if flip is None:
                         raise BenchError("no search at this temperature and supply gave a flip point")
-                    if len(levels) != 1:
-                        raise BenchError(f"a probe takes one slot, not {len(levels)}")
-                    found[phase] = probed_transition(levels[0], decisions[0], tops[0], flip)
+                    found[phase] = probed_transition(levels, decisions, tops, flip)
             except ProbeError as error:
                 probe_missed.append((channel, phase, str(error)))
             except BracketError as error:

@@ -107,50 +107,34 @@ def test_misses_of_a_pass_are_gathered():
 
 
 def test_probes_find_the_transition_from_the_flip_point():
-    # the upper probes sample 0.4, below the transitions at 0.40335 and 0.4055
-    schedule = bench.Schedule((3, 1), (bench.SEARCH, bench.PROBE))
+    # the upper transitions lie inside and outside the probed levels 0.403 and 0.404
+    schedule = bench.Schedule((3, 2), (bench.SEARCH, bench.PROBE))
     thresholds = {"a": {"centre": 0.5e-3, "upper": 0.40335}, "b": {"centre": 1.5e-3, "upper": 0.4055}}
     time, found = traces(schedule, thresholds)
     pair, flips = bench.read_pass("first", schedule, time, found, 1.8)
-    assert flips["a"].top == pytest.approx(FLIP, abs=1e-9) and flips["b"].top == pytest.approx(FLIP, abs=1e-9)
-    assert flips["a"].slope == pytest.approx(TOP_GAIN)
+    assert flips["a"] == pytest.approx(FLIP, abs=1e-9) and flips["b"] == pytest.approx(FLIP, abs=1e-9)
     assert pair["a"].upper == pytest.approx(0.40335)
     assert pair["b"].upper == pytest.approx(0.4055)
     assert pair["a"].centre == pytest.approx(0.5e-3)
 
 
 def test_probe_pass_takes_the_flip_point_it_is_given():
-    schedule = bench.Schedule((1, 1), (bench.PROBE, bench.PROBE))
+    schedule = bench.Schedule((2, 2), (bench.PROBE, bench.PROBE))
     thresholds = {"a": {"centre": 0.2e-3, "upper": 0.4032}, "b": {"centre": 0.8e-3, "upper": 0.4041}}
     time, found = traces(schedule, thresholds)
-    given = bench.FlipPoint(FLIP, TOP_GAIN)
-    pair, flips = bench.read_pass("second", schedule, time, found, 1.8, {"a": given, "b": given})
+    pair, flips = bench.read_pass("second", schedule, time, found, 1.8, {"a": FLIP, "b": FLIP})
     assert flips == {}
     assert pair["a"].centre == pytest.approx(0.2e-3) and pair["b"].upper == pytest.approx(0.4041)
     # a flip point 45 uV off on the top plate moves the transition by 50 uV
-    pair, _ = bench.read_pass("second", schedule, time, found, 1.8, {"a": bench.FlipPoint(FLIP + 45e-6, TOP_GAIN),
-                                                                     "b": given})
+    pair, _ = bench.read_pass("second", schedule, time, found, 1.8, {"a": FLIP + 45e-6, "b": FLIP})
     assert pair["a"].centre == pytest.approx(0.2e-3 - 50e-6)
-    # a slope 10 % high moves a transition 0.8 mV from its probe by 73 uV
-    pair, _ = bench.read_pass("second", schedule, time, found, 1.8, {"a": given, "b": bench.FlipPoint(FLIP, 1.1 * TOP_GAIN)})
-    assert pair["b"].centre == pytest.approx(0.8e-3 / 1.1)
     with pytest.raises(bench.BenchError, match="flip point"):
         bench.read_pass("second", schedule, time, found, 1.8)
 
 
-def test_search_slope_outside_its_range_fails():
-    levels, decisions = bisect(0.5e-3, 0.0, 2e-3, 6)
-    tops = [FLIP + TOP_GAIN * (level - 0.5e-3) for level in levels]
-    flip = bench.flip_point(levels, decisions, tops, bench.transition(levels, decisions))
-    assert flip.top == pytest.approx(FLIP, abs=bench.RESOLUTION) and flip.slope == pytest.approx(TOP_GAIN)
-    for factor in (0.2, 5.0):
-        with pytest.raises(bench.BenchError, match="a volt of input"):
-            bench.flip_point(levels, decisions, [FLIP + factor * (top - FLIP) for top in tops], 0.5e-3)
-
-
 def test_probe_waits_for_a_search_that_missed():
     # channel b's centre lies outside its search, so its upper probe has no flip point yet
-    schedule = bench.Schedule((3, 1), (bench.SEARCH, bench.PROBE))
+    schedule = bench.Schedule((3, 2), (bench.SEARCH, bench.PROBE))
     thresholds = {"a": {"centre": 0.5e-3, "upper": 0.40335}, "b": {"centre": 9e-3, "upper": 0.4055}}
     time, found = traces(schedule, thresholds)
     with pytest.raises(bench.BracketError) as caught:
@@ -159,18 +143,12 @@ def test_probe_waits_for_a_search_that_missed():
 
 
 def test_probe_decision_against_its_side_fails():
-    schedule = bench.Schedule((1, 1), (bench.PROBE, bench.PROBE))
+    schedule = bench.Schedule((2, 2), (bench.PROBE, bench.PROBE))
     thresholds = {"a": {"centre": 0.5e-3, "upper": 0.4032}, "b": {"centre": 0.5e-3, "upper": 0.4041}}
-    given = {"a": bench.FlipPoint(FLIP, TOP_GAIN), "b": bench.FlipPoint(FLIP, TOP_GAIN)}
-    time, found = traces(schedule, thresholds, contradict=("b", 0))
+    time, found = traces(schedule, thresholds, contradict=("b", 1))
     with pytest.raises(bench.ProbeError, match="other side") as caught:
-        bench.read_pass("second", schedule, time, found, 1.8, given)
+        bench.read_pass("second", schedule, time, found, 1.8, {"a": FLIP, "b": FLIP})
     assert caught.value.missed == (("b", "centre"),)
-    # within 0.2 mV of its transition a probe may decide either way
-    thresholds["b"]["centre"] = 0.15e-3
-    time, found = traces(schedule, thresholds, contradict=("b", 0))
-    pair, _ = bench.read_pass("second", schedule, time, found, 1.8, given)
-    assert pair["b"].centre == pytest.approx(0.15e-3)
 
 
 def test_contradicted_probe_is_searched_again(monkeypatch):
@@ -188,12 +166,11 @@ def test_contradicted_probe_is_searched_again(monkeypatch):
 
 
 def test_probe_far_from_its_transition_fails():
-    flip = bench.FlipPoint(FLIP, TOP_GAIN)
-    assert bench.probed_transition(0.0, False, FLIP - TOP_GAIN * 9e-3, flip) == pytest.approx(9e-3)
     with pytest.raises(bench.BenchError, match="more than"):
-        bench.probed_transition(0.0, False, FLIP - TOP_GAIN * 11e-3, flip)
-    with pytest.raises(bench.BenchError, match="more than"):
-        bench.probed_transition(0.0, True, FLIP + TOP_GAIN * 11e-3, flip)
+        bench.probed_transition([0.0, 1e-3], [False, False], [FLIP, FLIP + TOP_GAIN * 1e-3],
+                                FLIP + TOP_GAIN * 20e-3)
+    with pytest.raises(bench.BenchError, match="no slope"):
+        bench.probed_transition([0.0, 1e-3], [False, True], [FLIP, FLIP], FLIP)
 
 
 def test_pass_finds_both_transitions():
@@ -201,7 +178,7 @@ def test_pass_finds_both_transitions():
     thresholds = {"a": {"centre": 0.5e-3, "upper": 0.4035}, "b": {"centre": 1.5e-3, "upper": 0.4045}}
     time, found = traces(schedule, thresholds)
     pair, flips = bench.read_pass("first", schedule, time, found, 1.8)
-    assert flips["a"].top == pytest.approx(FLIP, abs=1e-9)
+    assert flips["a"] == pytest.approx(FLIP, abs=1e-9)
     assert pair["a"].centre == pytest.approx(0.5e-3)
     assert pair["b"].upper == pytest.approx(0.4045)
 
