@@ -50,7 +50,8 @@ PROBE_AGREEMENT = 0.2e-3
 
 # bisection
 RESOLUTION = 40e-6
-FIRST_CENTRE_WIDTH = 2e-3
+# without mismatch the first pass finds each channel's centre within 0.1 mV of the applied offset
+FIRST_CENTRE_WIDTH = 1e-3
 MISMATCH_CENTRE_WIDTH = 16e-3
 FIRST_SPAN_WIDTH = 8e-3
 STEP_UNCERTAINTY = 0.1

@@ -574,7 +574,8 @@ def printed(text):
 def test_procedure_on_a_model_pair(monkeypatch, tmp_path, capsys, pre_offset_mv, pre_gain_pct):
     half_b = bench.EXPECTED_HALF_SPAN + 1.5e-3
     half_a = half_b * 1.02 / (1.02 + pre_gain_pct / 100)
-    model = ModelPair((pre_offset_mv + 1.2, 1.2), (half_a, half_b), drift_mv=0.2)
+    # both channels carry 0.6 mV of their own offset, inside the first bracket
+    model = ModelPair((pre_offset_mv + 0.6, 0.6), (half_a, half_b), drift_mv=0.2)
     run_model(monkeypatch, tmp_path, model, pre_offset_mv, pre_gain_pct)
     figures = printed(capsys.readouterr().out)
     assert [call[0] for call in model.calls] == ["first", "second", "residual"]
@@ -588,9 +589,9 @@ def test_procedure_on_a_model_pair(monkeypatch, tmp_path, capsys, pre_offset_mv,
 
 
 def test_procedure_widens_a_missed_bracket(monkeypatch, tmp_path, capsys):
-    # channel B sits 6 mV off, outside the first bracket of 2 mV
+    # channel B sits 3 mV off, outside the first bracket of 1 mV
     half = bench.EXPECTED_HALF_SPAN
-    model = ModelPair((20.0, -6.0), (half * 1.02, half))
+    model = ModelPair((20.0, -3.0), (half * 1.02, half))
     run_model(monkeypatch, tmp_path, model, 20.0, -2.0)
     assert [call[0] for call in model.calls] == ["first", "first_wide1", "second", "residual"]
     assert "widening" in capsys.readouterr().err
