@@ -23,9 +23,11 @@ SEED = 1
 # pre-trim mismatch of the specification, applied to channel A in both signs
 PRE_OFFSET_V = 20e-3
 PRE_GAIN = 0.02
-# the skew row's limit and the comparator_drift row's bound, in both signs
+# the skew row's limit and the comparator drift, in both signs
 SKEW_BOUND = 10e-12
-DRIFT_BOUND = 0.3e-3
+# The comparator_drift row (0.3 mV) is unmet, so the drift is its largest measured figure while it
+# stays unmet: 0.45 mV at 3 sigma at ss, 85 C in the CI runs on commits a9cec50 and 5e79e51.
+DRIFT = 0.45e-3
 
 
 def sine_record(channels, codes, rng):
@@ -40,7 +42,7 @@ def evaluate(trim_channels, run_channels, signs, rng):
                     skew=skew_sign * SKEW_BOUND)
     trimmed = (model.with_mismatch(trim_channels[0], **mismatch), trim_channels[1])
     codes = model.run_trim(trimmed, rng)
-    mismatch["offset_v"] += drift_sign * DRIFT_BOUND
+    mismatch["offset_v"] += drift_sign * DRIFT
     converting = (model.with_mismatch(run_channels[0], **mismatch), run_channels[1])
     record = sine_record(converting, codes, rng)
     return model.spectrum(record, model.TEST_CYCLES), codes, (record, sine_record(converting, TrimCodes(), rng))
@@ -78,6 +80,7 @@ def run():
 
     channel = run_channels[0]
     held = model.amplitude_at(model.LEVEL_DBFS)
+    _, shares, joint = channel.gain_bit_shares()
     figures = {
         "plate_gain": channel.plate_gain,
         "tau_ps": 1e12 * channel.tau,
@@ -86,11 +89,14 @@ def run():
         "hd3_dbc": 20 * np.log10(max(abs(complex(*channel.third)) * held ** 2, 1e-12)),
         "lsb_mv": 1e3 * sum(channel.steps) / 511,
         "offset_step_mv": 1e3 * channel.offset_step / channel.plate_gain,
-        "gain_step_pct": 100 * (channel.bit8_steps[0] / channel.bit8_steps[2] - 1) / 63,
+        "gain_step_pct": 100 * (channel.capacitance_ratio(63) / channel.capacitance_ratio(0) - 1) / 63,
+        **{f"gain_bit_{bit}_pct": 100 * share for bit, share in enumerate(shares)},
+        **{f"gain_bits_{bit}_{bit + 1}_joint_pct": 100 * value for bit, value in enumerate(joint)},
+        "gain_step_31_32_pct": 100 * (1 - channel.capacitance_ratio(31)),
         "plate_cap_pf": 1e12 * channel.plate_cap,
         "sampled_noise_uv": 1e6 * channel.sampled_noise(32),
+        **extra,
         "comparator_noise_uv": 1e6 * channel.comparator_noise,
-        "integration_ps": extra["integration_ps"],
         "worst_sndr_offset_a_code": worst_sndr[2].offset_a, "worst_sndr_gain_a_code": worst_sndr[2].gain_a,
         "worst_sndr_offset_b_code": worst_sndr[2].offset_b, "worst_sndr_gain_b_code": worst_sndr[2].gain_b,
         "image_dbc": worst_spur[1].image_dbc, "offset_spur_dbc": worst_spur[1].offset_dbc,

@@ -1,9 +1,9 @@
-Waitwin model block: comparator integration time
+Waitwin model block: comparator integration time and first-stage gain
 * the first-stage nodes fall after a full strobe, and their fall sets the noise bandwidth
 
-* inputs at vcm, the plates' common mode
-vinput_p inp 0 0.9
-vinput_n inn 0 0.9
+* 1 mV across the inputs about vcm, the plates' common mode, gives the first stage's gain
+vinput_p inp 0 0.9005
+vinput_n inn 0 0.8995
 
 * strobe low to reset, high at 2.1 ns
 vstrobe strobe_source 0 pwl(0 0 2.1n 0 2.15n {vdd})
@@ -13,6 +13,6 @@ cload_outp outp 0 2f
 cload_outn outn 0 2f
 vsupply vdd 0 {vdd}
 
-.save v(xcomparator.first_p) v(xcomparator.first_n) v(strobe)
+.save v(xcomparator.first_p) v(xcomparator.first_n) v(strobe) v(inp) v(inn)
 .tran 5p 4n
 .end

@@ -1,6 +1,11 @@
+import io
+
+import numpy as np
 import pytest
 
-from waitwin import characterise
+from test_model import ideal_channel
+from waitwin import blocks, characterise
+from waitwin.ngspice import Session
 
 
 @pytest.fixture
@@ -42,3 +47,51 @@ def test_measured_reads_one_printed_value():
         characterise.measured(output + output, "delay_a_ps")
     with pytest.raises(characterise.CharacteriseError):
         characterise.measured(["delay_a_ps = failed"], "delay_a_ps")
+
+
+RC_DECK = ["rc at a temperature", "vin in 0 pwl(0 0 1p 1)", "r1 in out 1k", "c1 out 0 1p", ".tran 5p 2n", ".end"]
+
+
+@pytest.fixture(scope="module")
+def session():
+    session = Session(io.StringIO())
+    session.command("set num_threads=1")
+    return session
+
+
+def test_a_deck_runs_at_its_temperature(session):
+    output = characterise.run_deck(session, "rc", RC_DECK[:-1] + [".temp 85", ".end"], 85)
+    assert any("TEMP = 85" in line for line in output)
+    assert session.vector("v(out)")[-1] == pytest.approx(1 - np.exp(-2), abs=2e-3)
+
+
+@pytest.mark.parametrize("lines", [RC_DECK[:-1] + [".temp 0", ".end"], RC_DECK[:-1] + [".temp 85.5", ".end"]])
+def test_a_deck_at_another_temperature_fails(session, lines):
+    with pytest.raises(characterise.CharacteriseError, match="not 85 C"):
+        characterise.run_deck(session, "rc", lines, 85)
+
+
+def test_gain_code_63_built_from_its_bits():
+    channel = ideal_channel(bit8_steps=(1.03, 1.0, 0.97))
+    assert characterise.built_error(channel, {32: 0.4, 63: 0.4 * 0.97}) == pytest.approx(0.0, abs=1e-12)
+    assert characterise.built_error(channel, {32: -0.4, 63: -0.4 * 0.97 * 1.0004}) == pytest.approx(4e-4, rel=1e-3)
+    for step in (0.4 * 0.97 * 1.001, 0.4 * 0.97 / 1.001, float("nan")):
+        with pytest.raises(characterise.CharacteriseError):
+            characterise.built_error(channel, {32: 0.4, 63: step})
+
+
+def test_reset_noise_of_both_nodes_referred_to_the_input():
+    # 2 kT / C of 30 fF at 85 C is 0.5747 mV rms, over a gain of 4
+    assert characterise.reset_noise(30e-15, 85, 4) == pytest.approx(0.5747e-3 / 4, rel=1e-3)
+    assert characterise.reset_noise(120e-15, 85, 4) == pytest.approx(0.5747e-3 / 8, rel=1e-3)
+
+
+def test_node_capacitance_from_its_ac_voltage():
+    frequency, conductance, capacitance = 1e9, 3e-4, 30e-15
+    voltage = 1 / complex(conductance, 2 * np.pi * frequency * capacitance)
+    assert blocks.node_capacitance([frequency], [voltage.real], [voltage.imag]) == pytest.approx(capacitance)
+    inductive = voltage.conjugate()
+    for values in ((frequency, inductive.real, inductive.imag), (frequency, float("nan"), voltage.imag),
+                   (0.0, voltage.real, voltage.imag), ([frequency, frequency], voltage.real, voltage.imag)):
+        with pytest.raises(blocks.BlockError):
+            blocks.node_capacitance(*values)

@@ -6,11 +6,26 @@ from waitwin import blocks, model, trim
 LSB = model.FULL_SCALE / 1024
 
 
+def bit8_steps_from(base, shares, joint=(0.0,) * 5, nominal=0.4):
+    """Bit 8's step at the model's gain codes for C(0) / C(32), each bit's share and neighbours' joint shares."""
+    ratios = {0: base, **{1 << bit: base + share for bit, share in enumerate(shares)}}
+    ratios.update({3 << bit: base + shares[bit] + shares[bit + 1] + value for bit, value in enumerate(joint)})
+    return tuple(nominal * ratios[32] / ratios[code] for code in model.GAIN_STEP_CODES)
+
+
+def bit8_steps_at(low, nominal, high):
+    """The same for bit 8's steps at codes 0, 32 and 63, bits 0 to 4 binary."""
+    base, top = nominal / low, nominal / high
+    return bit8_steps_from(base, [(top - 1) * 2 ** bit / 31 for bit in range(5)] + [1 - base], nominal=nominal)
+
+
 def ideal_channel(**changes):
     figures = dict(plate_gain=1.0, tau=20e-12, delay=(0.0, 0.0), third=(0.0, 0.0),
                    steps=tuple(LSB * 2 ** bit for bit in range(9)), bit8_steps=(256 * LSB,) * 3,
                    offset_step=0.45e-3, plate_cap=5e-12, comparator_noise=0.0, temp=-model.KELVIN)
     figures.update(changes)
+    if len(figures["bit8_steps"]) == 3:
+        figures["bit8_steps"] = bit8_steps_at(*figures["bit8_steps"])
     return model.Channel(**figures)
 
 
@@ -41,6 +56,26 @@ def test_gain_code_scales_the_steps_between_the_measured_codes():
     assert channel.capacitance_ratio(0) == pytest.approx(1 / 1.02)
     assert channel.capacitance_ratio(63) == pytest.approx(1 / 0.97)
     assert channel.bit_steps(63)[8] == pytest.approx(256 * LSB * 0.97)
+
+
+def test_gain_code_adds_each_bit_and_its_neighbours():
+    # C(0) / C(32) of 0.97, bits 0 to 4 adding 0.001 a unit and bit 5 0.03, neighbours 0.0001 to 0.0005 less
+    shares = [0.001 * 2 ** bit for bit in range(5)] + [0.03]
+    joint = [-0.0001, -0.0002, -0.0003, -0.0004, -0.0005]
+    channel = ideal_channel(bit8_steps=bit8_steps_from(0.97, shares, joint))
+    assert channel.capacitance_ratio(32) == pytest.approx(1.0)
+    assert channel.capacitance_ratio(0) == pytest.approx(0.97)
+    assert channel.capacitance_ratio(5) == pytest.approx(0.975)
+    assert channel.capacitance_ratio(6) == pytest.approx(0.9758)
+    assert channel.capacitance_ratio(31) == pytest.approx(1.001 - 0.001)
+    assert channel.capacitance_ratio(63) == pytest.approx(1.031 - 0.0015)
+    # bit 5 against bits 0 to 4: from code 31 to 32 the capacitance does not move
+    assert channel.capacitance_ratio(32) - channel.capacitance_ratio(31) == pytest.approx(0.0, abs=1e-12)
+    base, found_shares, found_joint = channel.gain_bit_shares()
+    assert base == pytest.approx(0.97)
+    assert found_shares == pytest.approx(shares) and found_joint == pytest.approx(joint)
+    with pytest.raises(trim.TrimError):
+        channel.capacitance_ratio(64)
 
 
 def test_kt_over_c_of_both_plates():

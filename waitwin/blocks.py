@@ -92,3 +92,17 @@ def integrated_noise(frequency, density, bandwidth):
     grid = np.append(frequency[inside], bandwidth)
     power = np.append(density[inside] ** 2, np.interp(bandwidth, frequency, density) ** 2)
     return float(np.sqrt(np.sum(0.5 * (power[1:] + power[:-1]) * np.diff(grid))))
+
+
+def node_capacitance(frequency, real, imaginary):
+    """Capacitance of a node driven by 1 A of ac current, from its voltage at one frequency."""
+    values = [np.asarray(value, dtype=float).ravel() for value in (frequency, real, imaginary)]
+    if any(value.size != 1 for value in values) or not all(np.isfinite(value[0]) for value in values):
+        raise BlockError(f"a node's capacitance needs one frequency and one voltage, got {values}")
+    values = [value[0] for value in values]
+    if not values[0] > 0:
+        raise BlockError(f"the frequency must be positive, got {values[0]:.4g} Hz")
+    capacitance = (1 / complex(values[1], values[2])).imag / (2 * np.pi * values[0])
+    if not capacitance > 0:
+        raise BlockError(f"the node's admittance is not capacitive: {capacitance:.4g} F")
+    return float(capacitance)

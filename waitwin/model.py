@@ -13,7 +13,9 @@ BITS = 10
 CODE_MAX = 2 ** BITS - 1
 CHANNEL_RATE = 10e6
 SAMPLE_PERIOD = 1 / (2 * CHANNEL_RATE)
-GAIN_CODES = (0, trim.GAIN_NOMINAL, trim.GAIN_MAX)
+# bit 8's step is measured at code 0, at each gain bit alone and at each two neighbouring bits
+GAIN_BITS = 6
+GAIN_STEP_CODES = (0, *(1 << bit for bit in range(GAIN_BITS)), *(3 << bit for bit in range(GAIN_BITS - 1)))
 DISTORTION_FREQUENCY = 9.9e6
 
 # test record: 8192 samples of both channels, 4055 cycles (9.8999 MHz), odd and so prime to 8192
@@ -42,7 +44,7 @@ class Channel:
     third: third harmonic of the sampling switch at DISTORTION_FREQUENCY, (real, imaginary) of h3,
         which adds X^3 |h3| sin(3 theta + arg h3) to a held sine X sin(theta) (1/V^2)
     steps: top-plate step of DAC bits 0 to 8 at gain code 32 (V)
-    bit8_steps: bit 8's step at gain codes 0, 32 and 63 (V)
+    bit8_steps: bit 8's step at the gain codes of GAIN_STEP_CODES, in that order (V)
     offset_step: top-plate shift a code of offset trim at gain code 32 (V)
     plate_cap: one top plate's capacitance at gain code 32 (F)
     comparator_noise: comparator input noise, rms (V)
@@ -66,9 +68,10 @@ class Channel:
     added_cap: float = 0.0
 
     def __post_init__(self):
-        if len(self.steps) != BITS - 1 or len(self.bit8_steps) != 3 or len(self.delay) != 2 or len(self.third) != 2:
-            raise ModelError("a channel needs nine bit steps, bit 8's step at three codes, two delays and a third "
-                             "harmonic")
+        if (len(self.steps) != BITS - 1 or len(self.bit8_steps) != len(GAIN_STEP_CODES) or len(self.delay) != 2
+                or len(self.third) != 2):
+            raise ModelError(f"a channel needs nine bit steps, bit 8's step at {len(GAIN_STEP_CODES)} gain codes, two "
+                             "delays and a third harmonic")
         # a delay of a clock period or more is a wrong unit or a failed measure, not a channel
         if not all(np.isfinite(value) and abs(value) < 5e-9 for value in self.delay):
             raise ModelError(f"sampling delays must be finite and under 5 ns: {self.delay}")
@@ -80,10 +83,28 @@ class Channel:
 
     # gain code: the selected trim capacitors add to the plates' capacitance C(g), which scales
     # every charge step as 1 / C(g) and the tracking lag as C(g)
+    def gain_bit_shares(self):
+        """C(0) / C(32), each gain bit's own share and each two neighbouring bits' joint share.
+
+        Bit 8's step falls as 1 / C(g). Two neighbouring gain bits add 0.04 to 0.12 % of C(32) less
+        together than alone on the extracted array (tt, 27 C), other pairs 0.02 % at most, so
+        single bits alone build code 63 0.4 % too high and the neighbours' joint shares bring it
+        within 0.04 %.
+        """
+        ratios = dict(zip(GAIN_STEP_CODES, (self.bit8_steps[GAIN_STEP_CODES.index(trim.GAIN_NOMINAL)] / step
+                                            for step in self.bit8_steps)))
+        base = ratios[0]
+        shares = [ratios[1 << bit] - base for bit in range(GAIN_BITS)]
+        joint = [ratios[3 << bit] - ratios[1 << bit] - ratios[2 << bit] + base for bit in range(GAIN_BITS - 1)]
+        return base, shares, joint
+
     def capacitance_ratio(self, gain_code):
-        # C(g) / C(32), from bit 8's step at the three measured codes
-        ratios = [self.bit8_steps[1] / step for step in self.bit8_steps]
-        return (1 + self.added_cap) * float(np.interp(gain_code, GAIN_CODES, ratios))
+        # C(g) / C(32), from the bits and their neighbours
+        base, shares, joint = self.gain_bit_shares()
+        bits = trim.gain_bits(gain_code)
+        ratio = base + sum(share * bit for share, bit in zip(shares, bits))
+        ratio += sum(value * bits[bit] * bits[bit + 1] for bit, value in enumerate(joint))
+        return (1 + self.added_cap) * ratio
 
     def tracking_lag(self, gain_code):
         return self.tau * self.capacitance_ratio(gain_code)
