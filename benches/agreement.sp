@@ -25,10 +25,11 @@ rvcm vcm_source vcm_wire 1
 lvcm vcm_wire vcm 0.5n
 
 * differential input through 25 ohm a side
-* 1.666667 MHz from 50 ns, one cycle in 12 samples, so each channel converts 6 phases of it.
-* 0.56 V differential peak keeps every code in range with 18 LSB of offset trim and 3.3 % of gain trim
-vinput_p input_p 0 sin(0.9 0.28 1.666667meg 50n)
-vinput_n input_n 0 sin(0.9 -0.28 1.666667meg 50n)
+* 1.7647059 MHz, 3/17 of the channel rate, from 27.25 ns, so each channel's 17 samples take 17
+* phases of the sine. 0.68 V differential peak keeps every code in range with 18 LSB of offset
+* trim and 3.3 % of gain trim, and the start puts a channel's nearest two codes 14 LSB apart.
+vinput_p input_p 0 sin(0.9 0.34 1.7647059meg 27.25n)
+vinput_n input_n 0 sin(0.9 -0.34 1.7647059meg 27.25n)
 rinput_p input_p vinp 25
 rinput_n input_n vinn 25
 
@@ -39,7 +40,7 @@ rclock clock_source clk_in 50
 * digital inputs from kit buffers on a bench supply
 vbench bench 0 pwl(0 0 5n {vdd})
 vlow low 0 0
-vreset reset_source 0 pwl(0 0 30n 0 30.1n {vdd})
+vreset reset_source 0 pwl(0 0 13.43n 0 13.53n {vdd})
 xreset reset_source 0 0 bench bench reset_n sky130_fd_sc_hd__buf_2
 * a: offset +63, gain 63; b: offset -63, gain 0
 xoffset_trim_a_6 low 0 0 bench bench offset_trim_a_6 sky130_fd_sc_hd__buf_1
@@ -93,7 +94,7 @@ xload_dout_channel dout_channel 0 0 bench bench load_dout_channel sky130_fd_sc_h
 * ngspice drops trtol to 1 when XSPICE parts are present; 7, its analog default, gave the same
 * codes on a four-sample run at tt and a third fewer iterations
 .options xtrtol=7
-.tran 200p 725n uic
+.tran 200p 1807n uic
 
 .control
 run

@@ -24,11 +24,11 @@ rvcm vcm_source vcm_wire 1
 lvcm vcm_wire vcm 0.5n
 
 * differential input through 25 ohm a side
-* b samples at 77 ns and 177 ns, a at 127 ns and 227 ns
-* near full scale first, so that every bit steps one way and loads the references most,
-* then a quarter LSB either side of zero, so that the comparator sees its least overdrive
-vinput_p input_p 0 pwl(0n 0 5n 0.90000 50n 0.90000 52n 0.51025 100n 0.51025 102n 1.28955 150n 1.28955 152n 0.90019 200n 0.90019 202n 0.89980 250n 0.89980)
-vinput_n input_n 0 pwl(0n 0 5n 0.90000 50n 0.90000 52n 1.28975 100n 1.28975 102n 0.51045 150n 0.51045 152n 0.89981 200n 0.89981 202n 0.90021 250n 0.90021)
+* b samples a quarter LSB above zero at 60.3 ns, so that its comparator sees its least overdrive.
+* a samples near full scale at 110.3 ns, so that every bit of a steps one way, and a's first three
+* DAC steps load the references just before b's last three strobes.
+vinput_p input_p 0 pwl(0n 0 5n 0.90000 33.333n 0.90000 35.333n 0.90019 83.333n 0.90019 85.333n 1.28955)
+vinput_n input_n 0 pwl(0n 0 5n 0.90000 33.333n 0.90000 35.333n 0.89981 83.333n 0.89981 85.333n 0.51045)
 rinput_p input_p vinp 25
 rinput_n input_n vinn 25
 
@@ -39,7 +39,7 @@ rclock clock_source clk_in 50
 * digital inputs from kit buffers on a bench supply
 vbench bench 0 pwl(0 0 5n {vdd})
 vlow low 0 0
-vreset reset_source 0 pwl(0 0 30n 0 30.1n {vdd})
+vreset reset_source 0 pwl(0 0 13.43n 0 13.53n {vdd})
 xreset reset_source 0 0 bench bench reset_n sky130_fd_sc_hd__buf_2
 * offset codes 0, gain codes 32
 xoffset_trim_a_6 low 0 0 bench bench offset_trim_a_6 sky130_fd_sc_hd__buf_1
@@ -88,7 +88,7 @@ xload_dout_channel dout_channel 0 0 bench bench load_dout_channel sky130_fd_sc_h
 
 * saved nodes only, since the whole converter has about 6,000 devices
 .save v(xdut.clk) v(xdut.xanalog.track_a) v(xdut.xanalog.strobe_a) v(xdut.xanalog.xchannel_a.xcomparator.latch_p) v(xdut.xanalog.xchannel_a.xcomparator.latch_n) v(xdut.xanalog.xchannel_a.top_p) v(xdut.xanalog.xchannel_a.top_n) v(xdut.xanalog.track_b) v(xdut.xanalog.strobe_b) v(xdut.xanalog.xchannel_b.xcomparator.latch_p) v(xdut.xanalog.xchannel_b.xcomparator.latch_n) v(xdut.xanalog.xchannel_b.top_p) v(xdut.xanalog.xchannel_b.top_n)
-.tran 100p 318n uic
+.tran 100p 200n uic
 
 .control
 run

@@ -1,4 +1,4 @@
-Waitwin whole converter at 8 levels a channel from power-up, logic in Icarus through d_cosim
+Waitwin whole converter at 4 levels a channel from power-up, logic in Icarus through d_cosim
 .include ../cells/channel.spice
 .include ../cells/waitwin.spice
 .include ../rtl/waitwin_control_cosim.spice
@@ -25,23 +25,20 @@ rvcm vcm_source vcm_wire 1
 lvcm vcm_wire vcm 0.5n
 
 * differential input through 25 ohm a side
-* each level holds 50 ns around one sample, channel b first at 77 ns, channel a at 127 ns
-* levels in LSB: a -228.0 335.1 -17.25 448.6 -438.4 -75.5 65.4 215.2, b -216.3 354.1 -320.3 -372.5 -424.6 284.6 142.5 -72.3
-* every bit of both channels must take both values. Eight codes leave bits 0 and 1 to the channel's
-* own offset and gain, so a's third level sits mid-way in codes 494 and 495 at all three corners,
-* which gives it bit 1 high where the other seven had it low at ff
+* each level holds 50 ns around one sample, channel b first at 60.3 ns, channel a at 110.3 ns
+* levels in LSB: a 404.7 -2.40 2.60 -417.1, b -409.3 2.39 -2.61 393.1
+* The two levels near zero sit in the middle of codes 509 and 514 on each channel's own line at tt.
+* Those codes add up to 1023, so every bit of both channels takes both values unless offset and
+* gain move one of them by half an LSB. The levels near full scale give the fit its span, so that
+* the fit's two spare points show any bow between the ends and the middle.
 vinput_p input_p 0 pwl(
-+ 0n 0 5n 0.90000 50n 0.90000 52n 0.73102 100n 0.73102 102n 0.72188 150n 0.72188 152n 1.17664
-+ 200n 1.17664 202n 1.16180 250n 1.16180 252n 0.64977 300n 0.64977 302n 0.88652 350n 0.88652
-+ 352n 0.60898 400n 0.60898 402n 1.25047 450n 1.25047 452n 0.56828 500n 0.56828 502n 0.55750
-+ 550n 0.55750 552n 1.12234 600n 1.12234 602n 0.84102 650n 0.84102 652n 1.01133 700n 1.01133
-+ 702n 0.95109 750n 0.95109 752n 0.84352 800n 0.84352 802n 1.06812 850n 1.06812)
++ 0n 0 5n 0.90000 33.333n 0.90000 35.333n 0.58023 83.333n 0.58023 85.333n 1.21617 133.333n 1.21617
++ 135.333n 0.90187 183.333n 0.90187 185.333n 0.89813 233.333n 0.89813 235.333n 0.89796 283.333n 0.89796 285.333n 0.90203
++ 333.333n 0.90203 335.333n 1.20711 383.333n 1.20711 385.333n 0.57414 433.333n 0.57414)
 vinput_n input_n 0 pwl(
-+ 0n 0 5n 0.90000 50n 0.90000 52n 1.06898 100n 1.06898 102n 1.07812 150n 1.07812 152n 0.62336
-+ 200n 0.62336 202n 0.63820 250n 0.63820 252n 1.15023 300n 1.15023 302n 0.91348 350n 0.91348
-+ 352n 1.19102 400n 1.19102 402n 0.54953 450n 0.54953 452n 1.23172 500n 1.23172 502n 1.24250
-+ 550n 1.24250 552n 0.67766 600n 0.67766 602n 0.95898 650n 0.95898 652n 0.78867 700n 0.78867
-+ 702n 0.84891 750n 0.84891 752n 0.95648 800n 0.95648 802n 0.73188 850n 0.73188)
++ 0n 0 5n 0.90000 33.333n 0.90000 35.333n 1.21977 83.333n 1.21977 85.333n 0.58383 133.333n 0.58383
++ 135.333n 0.89813 183.333n 0.89813 185.333n 0.90187 233.333n 0.90187 235.333n 0.90204 283.333n 0.90204 285.333n 0.89797
++ 333.333n 0.89797 335.333n 0.59289 383.333n 0.59289 385.333n 1.22586 433.333n 1.22586)
 rinput_p input_p vinp 25
 rinput_n input_n vinn 25
 
@@ -52,7 +49,7 @@ rclock clock_source clk_in 50
 * digital inputs from kit buffers on a bench supply
 vbench bench 0 pwl(0 0 5n {vdd})
 vlow low 0 0
-vreset reset_source 0 pwl(0 0 30n 0 30.1n {vdd})
+vreset reset_source 0 pwl(0 0 13.43n 0 13.53n {vdd})
 xreset reset_source 0 0 bench bench reset_n sky130_fd_sc_hd__buf_2
 * offset codes 0, gain codes 32
 xoffset_trim_a_6 low 0 0 bench bench offset_trim_a_6 sky130_fd_sc_hd__buf_1
@@ -106,7 +103,7 @@ xload_dout_channel dout_channel 0 0 bench bench load_dout_channel sky130_fd_sc_h
 * ngspice drops trtol to 1 when XSPICE parts are present; 7, its analog default, gave the same
 * codes on a four-sample run at tt and a third fewer iterations
 .options xtrtol=7
-.tran 200p 925n uic
+.tran 200p 508n uic
 
 .control
 run

@@ -1,4 +1,4 @@
-Waitwin whole converter at 8 levels a channel, logic as kit transistors
+Waitwin whole converter at 3 levels a channel, logic as kit transistors
 .include ../cells/channel.spice
 .include ../cells/waitwin.spice
 
@@ -24,22 +24,19 @@ rvcm vcm_source vcm_wire 1
 lvcm vcm_wire vcm 0.5n
 
 * differential input through 25 ohm a side
-* each level holds 50 ns around one sample, channel b first at 77 ns, channel a at 127 ns
-* levels in LSB: a 210.4 -207.3 -94.2 -437.4 -285.3 389.0 -385.3 440.4, b 115.1 229.6 -432.4 -250.6 -44.4 -356.0 23.9 437.8
-* every bit of both channels takes both values at tt (eight codes leave bits 0 and 1 to the
-* channel's own offset and gain, so a change of either can undo it)
+* each level holds 50 ns around one sample, channel b first at 60.3 ns, channel a at 110.3 ns
+* levels in LSB: a 404.7 -2.40 -417.1, b -409.3 -2.61 393.1
+* The codes at tt are a 912, 509 and 98 or 99, b 106, 509 and 901, so every bit of both channels
+* takes both values and the fit's spare point shows any bow between the ends and the middle. A
+* move of offset or gain can undo that, and the measurement then refuses the run.
 vinput_p input_p 0 pwl(
-+ 0n 0 5n 0.90000 50n 0.90000 52n 0.98992 100n 0.98992 102n 1.06438 150n 1.06438 152n 1.07937
-+ 200n 1.07937 202n 0.73805 250n 0.73805 252n 0.56219 300n 0.56219 302n 0.82641 350n 0.82641
-+ 352n 0.70422 400n 0.70422 402n 0.55828 450n 0.55828 452n 0.86531 500n 0.86531 502n 0.67711
-+ 550n 0.67711 552n 0.62187 600n 0.62187 602n 1.20391 650n 1.20391 652n 0.91867 700n 0.91867
-+ 702n 0.59898 750n 0.59898 752n 1.24203 800n 1.24203 802n 1.24406 850n 1.24406)
++ 0n 0 5n 0.90000 33.333n 0.90000 35.333n 0.58023 83.333n 0.58023 85.333n 1.21617 133.333n 1.21617
++ 135.333n 0.89796 183.333n 0.89796 185.333n 0.89813 233.333n 0.89813 235.333n 1.20711 283.333n 1.20711 285.333n 0.57414
++ 333.333n 0.57414)
 vinput_n input_n 0 pwl(
-+ 0n 0 5n 0.90000 50n 0.90000 52n 0.81008 100n 0.81008 102n 0.73562 150n 0.73562 152n 0.72063
-+ 200n 0.72063 202n 1.06195 250n 1.06195 252n 1.23781 300n 1.23781 302n 0.97359 350n 0.97359
-+ 352n 1.09578 400n 1.09578 402n 1.24172 450n 1.24172 452n 0.93469 500n 0.93469 502n 1.12289
-+ 550n 1.12289 552n 1.17813 600n 1.17813 602n 0.59609 650n 0.59609 652n 0.88133 700n 0.88133
-+ 702n 1.20102 750n 1.20102 752n 0.55797 800n 0.55797 802n 0.55594 850n 0.55594)
++ 0n 0 5n 0.90000 33.333n 0.90000 35.333n 1.21977 83.333n 1.21977 85.333n 0.58383 133.333n 0.58383
++ 135.333n 0.90204 183.333n 0.90204 185.333n 0.90187 233.333n 0.90187 235.333n 0.59289 283.333n 0.59289 285.333n 1.22586
++ 333.333n 1.22586)
 rinput_p input_p vinp 25
 rinput_n input_n vinn 25
 
@@ -50,7 +47,7 @@ rclock clock_source clk_in 50
 * digital inputs from kit buffers on a bench supply
 vbench bench 0 pwl(0 0 5n {vdd})
 vlow low 0 0
-vreset reset_source 0 pwl(0 0 30n 0 30.1n {vdd})
+vreset reset_source 0 pwl(0 0 13.43n 0 13.53n {vdd})
 xreset reset_source 0 0 bench bench reset_n sky130_fd_sc_hd__buf_2
 * offset codes 0, gain codes 32
 xoffset_trim_a_6 low 0 0 bench bench offset_trim_a_6 sky130_fd_sc_hd__buf_1
@@ -100,13 +97,13 @@ xload_dout_channel dout_channel 0 0 bench bench load_dout_channel sky130_fd_sc_h
 * saved nodes only, since the whole converter has about 6,000 devices
 .save v(xdut.xanalog.track_a) v(xdut.xanalog.track_b) v(input_p) v(input_n) v(dout_9) v(dout_8) v(dout_7) v(dout_6) v(dout_5) v(dout_4) v(dout_3) v(dout_2) v(dout_1) v(dout_0) v(dout_valid) v(dout_channel)
 .save i(vsupply) i(vvrefp_source) i(vvrefn_source) i(vvcm_source)
-.tran 200p 925n uic
+.tran 200p 408n uic
 
-* power over seven conversions of each channel
-.meas tran supply_current avg i(vsupply) from=127n to=827n
-.meas tran vrefp_current avg i(vvrefp_source) from=127n to=827n
-.meas tran vrefn_current avg i(vvrefn_source) from=127n to=827n
-.meas tran vcm_current avg i(vvcm_source) from=127n to=827n
+* power over two conversions of each channel
+.meas tran supply_current avg i(vsupply) from=110.333n to=310.333n
+.meas tran vrefp_current avg i(vvrefp_source) from=110.333n to=310.333n
+.meas tran vrefn_current avg i(vvrefn_source) from=110.333n to=310.333n
+.meas tran vcm_current avg i(vvcm_source) from=110.333n to=310.333n
 .meas tran power_mw param='1e3*(abs(supply_current)*vdd + abs(vrefp_current)*(0.9+vref/2) + abs(vrefn_current)*(0.9-vref/2) + abs(vcm_current)*0.9)'
 
 .control

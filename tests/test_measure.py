@@ -422,3 +422,47 @@ def test_resolved_ns_refuses_a_step_still_moving_at_its_strobe():
     needs[0] = 4.1e-9
     with pytest.raises(measure.MeasureError, match="dac step 1 of channel A is not settled"):
         measure.resolved_ns(timing_table(needs), 1.8)
+
+
+# converter decks' levels
+def deck_levels(name):
+    """Each level of a converter deck's input in LSB, in slot order (channel b first)."""
+    text = (ROOT / "benches" / name).read_text().replace("\n+", " ")
+    waves = []
+    for node in ("p", "n"):
+        line = next(line for line in text.splitlines() if line.startswith(f"vinput_{node} input_{node} 0 pwl("))
+        numbers = line[line.index("(") + 1:line.rindex(")")].replace("n", "e-9").split()
+        waves.append(np.array(numbers, dtype=float).reshape(-1, 2))
+    (times, positive), (_, negative) = waves[0].T, waves[1].T
+    # a level holds 48 ns after its 2 ns ramp, so its middle is 26 ns after the ramp starts
+    starts = times[2:-1:2]
+    return (np.interp(starts + 26e-9, times, positive) - np.interp(starts + 26e-9, times, negative)) / LSB
+
+
+def power_of_two_apart(levels):
+    spacing = np.abs(levels[:, None] - levels[None, :])[np.triu_indices(levels.size, 1)]
+    return np.any(np.abs(spacing / 4 - np.round(spacing / 4)) < 0.01)
+
+
+@pytest.mark.parametrize("gain", [0.98, 0.99, 1.0])
+def test_converter_levels_toggle_every_bit_for_any_gain_near_one(gain):
+    levels = deck_levels("converter.sp")
+    assert levels.size == 8
+    for channel in (0, 1):
+        mine = levels[1 - channel::2]
+        assert untoggled_bits(np.round(511.5 + gain * mine).astype(int)) == []
+        assert not power_of_two_apart(mine)
+
+
+def test_converter_gates_levels_give_their_codes_on_the_tt_lines():
+    # each channel's line at tt from the converter bench: code at 0 V, codes an LSB
+    lines = {0: (511.52, 0.98929), 1: (511.57, 0.99077)}
+    expected = {0: [912, 509, 99], 1: [106, 509, 901]}
+    levels = deck_levels("converter_gates.sp")
+    assert levels.size == 6
+    for channel, (offset, gain) in lines.items():
+        mine = levels[1 - channel::2]
+        codes = np.round(offset + gain * mine).astype(int)
+        assert list(codes) == expected[channel]
+        assert untoggled_bits(codes) == []
+        assert not power_of_two_apart(mine)
