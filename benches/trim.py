@@ -431,8 +431,12 @@ def reduced_channel():
 
 
 def drive(name, source, output):
-    # bench controls, whose edges the drivers' and switches' own gates set
+    # static or slow controls of the switches, whose own inverters set their edges
     return f"r{name} {source} {output} {CONTROL_RESISTANCE}"
+
+
+def buffer(name, source, output, cell="sky130_fd_sc_hd__buf_1"):
+    return f"x{name} {source} 0 0 bench bench {output} {cell}"
 
 
 def channel_lines(channel):
@@ -443,9 +447,9 @@ def channel_lines(channel):
     lines = [
         "",
         f"* channel {channel}",
-        drive(f"start_{channel}", "start_source", f"track_start_{channel}"),
-        drive(f"arm_{channel}", "bench", f"arm_{channel}"),
-        drive(f"compare_{channel}", "compare_source", f"compare_enable_{channel}"),
+        buffer(f"start_{channel}", "start_source", f"track_start_{channel}", "sky130_fd_sc_hd__buf_2"),
+        buffer(f"arm_{channel}", "bench", f"arm_{channel}", "sky130_fd_sc_hd__buf_2"),
+        buffer(f"compare_{channel}", "compare_source", f"compare_enable_{channel}"),
         f"xsample_{channel} clk arm_{channel} track_start_{channel} track_{channel} track_b_{channel} "
         "vdd 0 sample_driver",
         f"xstrobe_{channel} clk compare_enable_{channel} strobe_{channel} vdd 0 strobe_driver",
@@ -486,10 +490,11 @@ def channel_lines(channel):
 
 
 def deck_text(pre_gain_pct, paths):
-    header, netlist = paths
+    header, netlist, kit_cells = paths
     lines = [f"Waitwin trim bench, pre-trim gain {pre_gain_pct:+g} %",
              f".include {header}",
              f".include {netlist}",
+             f".include {kit_cells}",
              *reduced_channel(),
              "",
              "* supply and references"]
@@ -661,7 +666,7 @@ def trim_pass(codes, pair):
 
 
 def run():
-    paths = (command.path("SIGNOFF_HEADER"), command.path("SIGNOFF_NETLIST"))
+    paths = (command.path("SIGNOFF_HEADER"), command.path("SIGNOFF_NETLIST"), command.standard_cells())
     directory = command.path("SIGNOFF_DIR", folder=True)
     bench = Bench(directory, paths, command.number("SIGNOFF_PRE_OFFSET_MV"), command.number("SIGNOFF_PRE_GAIN_PCT"))
     temp = command.number("SIGNOFF_TEMP")

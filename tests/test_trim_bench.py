@@ -425,13 +425,10 @@ def test_codes_become_control_levels():
 
 
 def test_deck_and_pass_commands(tmp_path):
-    paths = (tmp_path / "header.spice", tmp_path / "cells.spice")
+    paths = (tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path / "kit.spice")
     lines = bench.deck_text(-2.0, paths)
     assert lines[0].startswith("Waitwin trim bench")
     assert f".include {paths[0]}" in lines and f".include {paths[1]}" in lines
-    # no kit standard cells: every bench control is a source through the control resistance
-    assert not any(line.startswith("x") and "sky130_fd_sc_hd__" in line for line in lines)
-    assert sum(line.startswith(("rstart_", "rarm_", "rcompare_")) for line in lines) == 6
     # channel A gets the base MIM less 2 %, so none at all
     assert not any(line.startswith("xadded_a") for line in lines)
     assert sum(line.startswith("xadded_b") for line in lines) == 2
@@ -466,7 +463,7 @@ class FakeSession:
 def test_start_shifts_channel_a_input_device(monkeypatch, tmp_path):
     fake = FakeSession()
     monkeypatch.setattr(bench, "Session", lambda log: fake)
-    paths = (tmp_path / "header.spice", tmp_path / "cells.spice")
+    paths = (tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path / "kit.spice")
     bench.Bench(tmp_path, paths, 20.0, 2.0).start(None)
     # +20 mV of offset makes the p-side device 20 mV stronger, on top of its mismatch draw
     assert fake.delvto == pytest.approx(1.25e-3 - 20e-3)
@@ -477,7 +474,7 @@ def test_start_fails_when_the_shift_does_not_hold(monkeypatch, tmp_path):
     fake = FakeSession()
     fake.command = lambda text: fake.commands.append(text) or []
     monkeypatch.setattr(bench, "Session", lambda log: fake)
-    paths = (tmp_path / "header.spice", tmp_path / "cells.spice")
+    paths = (tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path / "kit.spice")
     with pytest.raises(bench.BenchError, match="delvto"):
         bench.Bench(tmp_path, paths, 20.0, 2.0).start(None)
 
