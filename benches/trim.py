@@ -39,7 +39,7 @@ SHIFTED_DEVICE = "@m.xchannel_a.xcomparator.xinput_p.msky130_fd_pr__nfet_01v8[de
 # samples two levels about the expected transition and finds it where the differential top-plate
 # voltage at the strobe equals the flip point, the top-plate voltage at which the same comparator
 # flipped in a search at the same temperature and supply. The offset at 27 C comes from a search,
-# and the gain and the second pass from probes, which take two slots where a search takes seven.
+# and the gain and the second pass from probes, which take two slots where a search takes six to nine.
 SEARCH, PROBE = "search", "probe"
 PROBE_SLOTS = 2
 MIN_PROBE_WIDTH = 1e-3

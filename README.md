@@ -130,12 +130,12 @@ Each pass is one transient from power-up. A slot is two clock periods: the input
 one rising edge and compared on the next. The centre transition gives the offset, and the
 transition with bit 8 switched gives half the span. A search finds a transition to within 40 uV:
 after each decision the bench steps the input by half its last step towards the transition, and
-the top-plate voltage between the last two levels is the comparator's flip point. A probe samples
-two levels about the expected transition and places it where the top-plate voltage at the strobe
-equals the flip point found at the same temperature and supply, which takes two slots where a
-search takes seven. A probe whose decision lies more than 0.2 mV on the wrong side of the
-transition it gives runs the pass again with a search for that transition, and a search that
-misses its bracket widens it fourfold. A pass is tried three times at most.
+the top-plate voltage between the last two levels is the comparator's flip point. A probe
+samples two levels about the expected transition and places it where the top-plate voltage at
+the strobe equals the flip point found at the same temperature and supply, which takes two slots
+where a search takes six to nine. A probe whose decision lies more than 0.2 mV on the wrong side
+of the transition it gives runs the pass again with a search for that transition, and a search
+that misses its bracket widens it fourfold. A pass is tried three times at most.
 
 | Pass | Temperature and supply | Trim codes | Centre | Upper |
 |---|---|---|---|---|
