@@ -435,7 +435,8 @@ def drive(name, source, output):
     return f"r{name} {source} {output} {CONTROL_RESISTANCE}"
 
 
-def buffer(name, source, output, cell="sky130_fd_sc_hd__buf_1"):
+def buffer(name, source, output, cell="sky130_fd_sc_hd__buf_2"):
+    # track_start keeps a kit buffer, whose delay sets when tracking starts
     return f"x{name} {source} 0 0 bench bench {output} {cell}"
 
 
@@ -447,9 +448,9 @@ def channel_lines(channel):
     lines = [
         "",
         f"* channel {channel}",
-        buffer(f"start_{channel}", "start_source", f"track_start_{channel}", "sky130_fd_sc_hd__buf_2"),
-        buffer(f"arm_{channel}", "bench", f"arm_{channel}", "sky130_fd_sc_hd__buf_2"),
-        buffer(f"compare_{channel}", "compare_source", f"compare_enable_{channel}"),
+        buffer(f"start_{channel}", "start_source", f"track_start_{channel}"),
+        drive(f"arm_{channel}", "bench", f"arm_{channel}"),
+        drive(f"compare_{channel}", "compare_source", f"compare_enable_{channel}"),
         f"xsample_{channel} clk arm_{channel} track_start_{channel} track_{channel} track_b_{channel} "
         "vdd 0 sample_driver",
         f"xstrobe_{channel} clk compare_enable_{channel} strobe_{channel} vdd 0 strobe_driver",

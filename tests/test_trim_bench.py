@@ -429,6 +429,10 @@ def test_deck_and_pass_commands(tmp_path):
     lines = bench.deck_text(-2.0, paths)
     assert lines[0].startswith("Waitwin trim bench")
     assert f".include {paths[0]}" in lines and f".include {paths[1]}" in lines
+    # only track_start keeps a kit buffer
+    buffers = [line.split()[0] for line in lines if line.startswith("x") and "sky130_fd_sc_hd__" in line]
+    assert buffers == ["xstart_a", "xstart_b"]
+    assert sum(line.startswith(("rarm_", "rcompare_")) for line in lines) == 4
     # channel A gets the base MIM less 2 %, so none at all
     assert not any(line.startswith("xadded_a") for line in lines)
     assert sum(line.startswith("xadded_b") for line in lines) == 2

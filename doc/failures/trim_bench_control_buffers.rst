@@ -2,7 +2,7 @@ Trim bench controls without kit buffers
 =======================================
 
 The trim bench's track-start, arm and compare controls were driven through 300 ohm in place of
-their kit buffers (commit 397f3c3), which takes 24 transistors and the standard-cell library out
+their kit buffers (commit 397f3c3), which takes 32 transistors and the standard-cell library out
 of the deck. At tt the residuals stayed within 0.0003 % of gain, and the offset residual moved by
 one search step (51 uV), as it does whenever a search's first level falls within a step of the
 transition. At ss the gain residual moved by 0.013 to 0.017 % with the same trim codes
@@ -40,5 +40,8 @@ reaches the gain residual. The delay of the buffers was not measured on its own.
 Fix
 ---
 
-The kit buffers are back on the three controls. Any change to the slot timing of the trim bench
+The kit buffer is back on track-start. The arm and compare-enable controls set no edge that a
+sample or a strobe sees, so they stay on 300 ohm. At ss, 0 C, +20 mV and +2 % that deck gave the
+same spans to 3 uV and a gain residual within 0.0002 % of the deck with all three buffers
+(benches/trim.py run on both decks side by side). Any change to the slot timing of the trim bench
 must be checked at ss, where the measured spans follow it.
