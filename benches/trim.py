@@ -343,56 +343,6 @@ def next_bracket(measured, old_codes, new_codes, channel, drift=0.0):
 
 
 # deck
-# The DAC and trim switches keep their own legs, and the bench drives the legs' gates straight from
-# each switch's controls. Their inverters and nor only shape edges that settle nanoseconds before
-# a strobe, and they hold half the deck's kit devices.
-SWITCH_LEGS = {"dac_switch": ("xrefn", "xrefp", "xcm_n", "xcm_p"), "gain_trim_switch": ("xcm_n", "xcm_p", "xtop_n")}
-# each gate in units of vdd: a constant, then the weight of each control port in order. The bench
-# never raises both controls of a switch, so every gate is linear in its controls.
-SWITCH_GATES = {
-    "dac_switch": {"gate_refp": (1, -1, 0), "gate_refn": (0, 0, 1), "gate_cm": (1, -1, -1), "gate_cm_b": (0, 1, 1)},
-    "gain_trim_switch": {"select_b": (1, -1)},
-}
-REDUCED_SWITCHES = {"dac_switch": "dac_switch", "dac_switch_256": "dac_switch",
-                    **{f"gain_trim_switch{size}": "gain_trim_switch" for size in ("", "_2", "_4", "_8", "_16", "_32")}}
-
-
-def cell_subcircuit(family, name):
-    # the subcircuit's lines with continuations joined, from .subckt to .ends
-    path = ROOT / "cells" / f"{family}.spice"
-    if not path.is_file():
-        raise BenchError(f"cells/{family}.spice is missing")
-    text = path.read_text().replace("\n+", " ")
-    lines, inside = [], False
-    for line in text.splitlines():
-        if line.startswith(f".subckt {name} "):
-            inside = True
-        if inside and line and not line.startswith("*"):
-            lines.append(line)
-        if inside and line.startswith(".ends"):
-            return lines
-    raise BenchError(f"cells/{family}.spice has no subcircuit {name}")
-
-
-def reduced_switch(name):
-    family = REDUCED_SWITCHES[name]
-    lines = cell_subcircuit(family, name)
-    ports = lines[0].split()[2:]
-    controls = ports[:len(next(iter(SWITCH_GATES[family].values()))) - 1]
-    legs = [line for line in lines if line.split()[0] in SWITCH_LEGS[family]]
-    gates = {node for line in legs for node in line.split()[1:5]}
-    if len(legs) != len(SWITCH_LEGS[family]) or not set(SWITCH_GATES[family]) <= gates \
-            or ports[-2:] != ["vdd", "vss"]:
-        raise BenchError(f"{name} in cells/{family}.spice no longer has the legs and gates this bench drives")
-    result = [f".subckt trim_{name} {' '.join(ports)}", *legs]
-    result += [line for line in lines if line.startswith("c")]
-    for gate, (constant, *weights) in SWITCH_GATES[family].items():
-        terms = [(constant, "vdd")] + list(zip(weights, controls))
-        expression = "".join(f"{'+' if weight > 0 else '-'}v({node},vss)" for weight, node in terms if weight)
-        result.append(f"bdrive_{gate} {gate} vss v={expression.lstrip('+')}")
-    return result + [f".ends trim_{name}"]
-
-
 def reduced_channel():
     # bits 7 to 0 stay at vcm throughout, so their bottom plates share the 256-unit switch size
     renamed = {".subckt sampling_dac ": ".subckt trim_sampling_dac ", ".subckt channel ": ".subckt trim_channel ",
@@ -417,17 +367,7 @@ def reduced_channel():
     if removed != 16 or sum(line.count("_idle ") for line in lines if line.startswith("xarray ")) != 16 \
             or not any(line.endswith(" trim_sampling_dac") for line in lines):
         raise BenchError("cells/channel.spice no longer has the DAC switches and array ports this bench reduces")
-
-    # every switch on its reduced subcircuit
-    switches = 0
-    for index, line in enumerate(lines):
-        cell = line.split()[-1] if line.startswith("x") else None
-        if cell in REDUCED_SWITCHES:
-            lines[index] = f"{line[:-len(cell)]}trim_{cell}"
-            switches += 1
-    if switches != 28:
-        raise BenchError(f"cells/channel.spice holds {switches} DAC and trim switches, not the 28 this bench reduces")
-    return [line for name in REDUCED_SWITCHES for line in reduced_switch(name)] + lines
+    return lines
 
 
 def drive(name, source, output):

@@ -114,19 +114,14 @@ A record holds one sample a line, `channel code`, in time order.
 
 benches/trim.py runs the procedure's own code choice (`first_pass_codes`, `second_pass_codes`)
 against both channels on transistors, in one ngspice session driven through ngspice's shared
-library. The deck holds both channels with their sample drivers, bootstrap switches, arrays,
-trim switches, comparators and strobe drivers, and the reference decoupling. DAC bits 7 to 0
-stay at vcm throughout, so each side's bottom plates of those bits share one dac_switch_256.
-Every DAC and trim switch keeps its own legs and wire load, but the bench drives the legs' gates
-straight from the switch's controls in place of its inverters and nor, whose edges settle
-nanoseconds before a strobe. tests/test_trim_bench.py checks the legs, their wiring and the gate
-logic against the cells. The bench clock reaches the drivers through 50 ohm, without the clock
-buffer, which sets no transition. The arm and compare-enable controls reach the drivers through
-300 ohm, while track_start keeps a kit buffer, whose delay sets when tracking starts. The deck
-holds 378 kit transistors, where the channels with their own switch logic and kit buffers on
-every control held 894. The pre-trim offset is a threshold shift of channel A's comparator input
-device xinput_p, and the pre-trim gain error is added MIM on A's top plates over a base of 2 %
-on both channels.
+library. The deck holds both channels with their sample drivers, bootstrap switches, arrays, trim
+switches, comparators and strobe drivers, and the reference decoupling. DAC bits 7 to 0 stay at
+vcm throughout, so each side's bottom plates of those bits share one dac_switch_256. Every switch
+keeps its own legs and logic. The bench clock reaches the drivers through 50 ohm, without the
+clock buffer, which sets no transition. The arm and compare-enable controls reach the drivers
+through 300 ohm, while track_start keeps a kit buffer, whose delay sets when tracking starts. The
+pre-trim offset is a threshold shift of channel A's comparator input device xinput_p, and the
+pre-trim gain error is added MIM on A's top plates over a base of 2 % on both channels.
 
 Each pass is one transient from power-up. A slot is two clock periods: the input is sampled on
 one rising edge and compared on the next. The centre transition gives the offset, and the
