@@ -1,4 +1,4 @@
-Waitwin whole converter at 4 levels a channel from power-up, logic in Icarus through d_cosim
+Waitwin whole converter at 3 levels a channel from power-up, logic in Icarus through d_cosim
 .include ../cells/channel.spice
 .include ../cells/waitwin.spice
 .include ../rtl/waitwin_control_cosim.spice
@@ -26,19 +26,19 @@ lvcm vcm_wire vcm 0.5n
 
 * differential input through 25 ohm a side
 * each level holds 50 ns around one sample, channel b first at 60.3 ns, channel a at 110.3 ns
-* levels in LSB: a 404.7 -2.40 2.60 -417.1, b -409.3 2.39 -2.61 393.1
-* The two levels near zero sit in the middle of codes 509 and 514 on each channel's own line at tt.
-* Those codes add up to 1023, so every bit of both channels takes both values unless offset and
-* gain move one of them by half an LSB. The levels near full scale give the fit its span, so that
-* the fit's two spare points show any bow between the ends and the middle.
+* levels in LSB: a 404.7 -2.40 -417.1, b -409.3 -2.61 393.1
+* The codes are a 912, 509 and 99 at tt and ss and 913, 509 and 98 at ff, b 106, 509 and 901 at tt,
+* 107, 509 and 900 at ss and 105, 509 and 902 at ff, so every bit of both channels takes both
+* values and the fit's spare point shows any bow between the ends and the middle. A move of
+* offset or gain can undo that, and the measurement then refuses the run.
 vinput_p input_p 0 pwl(
 + 0n 0 5n 0.90000 33.333n 0.90000 35.333n 0.58023 83.333n 0.58023 85.333n 1.21617 133.333n 1.21617
-+ 135.333n 0.90187 183.333n 0.90187 185.333n 0.89813 233.333n 0.89813 235.333n 0.89796 283.333n 0.89796 285.333n 0.90203
-+ 333.333n 0.90203 335.333n 1.20711 383.333n 1.20711 385.333n 0.57414 433.333n 0.57414)
++ 135.333n 0.89796 183.333n 0.89796 185.333n 0.89813 233.333n 0.89813 235.333n 1.20711 283.333n 1.20711 285.333n 0.57414
++ 333.333n 0.57414)
 vinput_n input_n 0 pwl(
 + 0n 0 5n 0.90000 33.333n 0.90000 35.333n 1.21977 83.333n 1.21977 85.333n 0.58383 133.333n 0.58383
-+ 135.333n 0.89813 183.333n 0.89813 185.333n 0.90187 233.333n 0.90187 235.333n 0.90204 283.333n 0.90204 285.333n 0.89797
-+ 333.333n 0.89797 335.333n 0.59289 383.333n 0.59289 385.333n 1.22586 433.333n 1.22586)
++ 135.333n 0.90204 183.333n 0.90204 185.333n 0.90187 233.333n 0.90187 235.333n 0.59289 283.333n 0.59289 285.333n 1.22586
++ 333.333n 1.22586)
 rinput_p input_p vinp 25
 rinput_n input_n vinn 25
 
@@ -103,7 +103,7 @@ xload_dout_channel dout_channel 0 0 bench bench load_dout_channel sky130_fd_sc_h
 * ngspice drops trtol to 1 when XSPICE parts are present; 7, its analog default, gave the same
 * codes on a four-sample run at tt and a third fewer iterations
 .options xtrtol=7
-.tran 200p 508n uic
+.tran 200p 408n uic
 
 .control
 run

@@ -444,25 +444,35 @@ def power_of_two_apart(levels):
     return np.any(np.abs(spacing / 4 - np.round(spacing / 4)) < 0.01)
 
 
-@pytest.mark.parametrize("gain", [0.98, 0.99, 1.0])
-def test_converter_levels_toggle_every_bit_for_any_gain_near_one(gain):
-    levels = deck_levels("converter.sp")
-    assert levels.size == 8
-    for channel in (0, 1):
-        mine = levels[1 - channel::2]
-        assert untoggled_bits(np.round(511.5 + gain * mine).astype(int)) == []
-        assert not power_of_two_apart(mine)
+# each channel's line at each corner from the converter bench with four levels a channel
+# (code at 0 V, codes an LSB), and the codes that the three levels give on it
+LINES = {
+    "tt": {0: (511.517, 0.98929), 1: (511.568, 0.99077)},
+    "ss": {0: (511.517, 0.98929), 1: (511.557, 0.98828)},
+    "ff": {0: (511.524, 0.99172), 1: (511.578, 0.99326)},
+}
+CODES = {
+    "tt": {0: [912, 509, 99], 1: [106, 509, 901]},
+    "ss": {0: [912, 509, 99], 1: [107, 509, 900]},
+    "ff": {0: [913, 509, 98], 1: [105, 509, 902]},
+}
 
 
-def test_converter_gates_levels_give_their_codes_on_the_tt_lines():
-    # each channel's line at tt from the converter bench: code at 0 V, codes an LSB
-    lines = {0: (511.52, 0.98929), 1: (511.57, 0.99077)}
-    expected = {0: [912, 509, 99], 1: [106, 509, 901]}
-    levels = deck_levels("converter_gates.sp")
+@pytest.mark.parametrize("name", ["converter.sp", "converter_gates.sp"])
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
+def test_converter_levels_toggle_every_bit_on_each_corner_line(name, corner):
+    levels = deck_levels(name)
     assert levels.size == 6
-    for channel, (offset, gain) in lines.items():
+    for channel, (offset, gain) in LINES[corner].items():
         mine = levels[1 - channel::2]
         codes = np.round(offset + gain * mine).astype(int)
-        assert list(codes) == expected[channel]
+        assert list(codes) == CODES[corner][channel]
         assert untoggled_bits(codes) == []
         assert not power_of_two_apart(mine)
+
+
+def test_a_level_one_lsb_higher_stills_a_bit():
+    levels = deck_levels("converter.sp")[1::2]
+    levels[0] += 1
+    offset, gain = LINES["tt"][0]
+    assert untoggled_bits(np.round(offset + gain * levels).astype(int)) == [0]

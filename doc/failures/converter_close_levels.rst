@@ -12,7 +12,9 @@ the figure shows only the step between the two close codes.
 Fix
 ---
 
-The converter deck keeps the pair near zero for the bits and has a level near each end, four a
-channel, so the fit has two spare points that see the bow (0.149 LSB at tt). converter_gates,
-which runs at tt alone, has three levels a channel at both ends and the middle, placed so that
-every bit takes both values at tt.
+A four-level deck with the pair near zero and a level near each end gave 0.149, 0.149 and
+0.151 LSB at tt, ss and ff, with every bit taking both values. Its fitted lines then placed three
+levels a channel at both ends and the middle so that every bit takes both values at each corner
+without the pair, and both converter decks now use those three levels. The codes at each corner
+and the lines they come from are held in tests/test_measure.py, so a change of the levels that
+stills a bit on those lines fails there before any simulation.
