@@ -11,8 +11,12 @@ limit. ``abstol=1e-10 vntol=1e-5`` on top of it gave the same codes as reltol al
 gain. ``method=gear`` was slower, and a 1 ns step limit in place of 200 ps gave the same codes
 with slightly more time points and no saving beyond the spread between runs.
 
+The agreement deck (17 conversions a channel, trim codes at the ends) was run the same way at tt
+with reltol=2e-3. Two of its 34 codes moved by one LSB (channel A, 532 to 531 and 234 to 233),
+for 1089 s of CPU against 1325 s.
+
 Fix
 ---
 
-The converter decks keep ngspice's default reltol, and their time is cut by running fewer
-conversions instead.
+The converter and agreement decks keep ngspice's default reltol, and their time is cut by
+running fewer conversions instead.
