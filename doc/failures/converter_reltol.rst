@@ -18,5 +18,5 @@ for 1089 s of CPU against 1325 s.
 Fix
 ---
 
-The converter and agreement decks keep ngspice's default reltol, and their time is cut by
-running fewer conversions instead.
+The converter and agreement decks keep ngspice's default reltol. The converter decks' time is
+cut by running fewer conversions instead.
