@@ -48,7 +48,7 @@ CROSSED_CORNERS := ss_hot_high_supply,ff_hot_low_supply,ff_cold,ss_passives_low,
 crossed: rtl extracted
 	mkdir -p build/crossed
 	status=0; \
-	for bench in skew comparator_drift device_stress converter; do \
+	for bench in skew skew_trimmed comparator_drift device_stress converter; do \
 		signoff sim offline/crossed.toml $$bench --corner $(CROSSED_CORNERS) --samples 0 -j $(CORES) \
 			> build/crossed/$$bench.log 2>&1 || status=1; \
 		cat build/crossed/$$bench.log; \
