@@ -66,6 +66,11 @@ the trimmed codes up to 10.2 ps.
      - both comparators decide and their offsets bisect
      - 0 at every crossed corner, which shows only that the comparator works there
 
+The skew row at the trimmed codes was run before skew_trimmed became a bench of its own that
+adds the pre-trim gain mismatch as top-plate MIM and takes the codes that trim chooses for it, so
+those figures hold A's codes without the capacitance that they correct. The new bench was not run
+at the crossed corners.
+
 The comparator's drift needs mismatch samples, and the array alone sees only the capacitor
 corner, whose two ends the signed-off corners already reach. The missed figures stand in
 signoff/pending under crossed_corners.
