@@ -52,6 +52,9 @@ PROBE_AGREEMENT = 0.2e-3
 RESOLUTION = 40e-6
 # without mismatch the first pass finds each channel's centre within 0.1 mV of the applied offset
 FIRST_CENTRE_WIDTH = 1e-3
+# the shifted input device moves A's centre by the applied offset to within 0.6 % at tt and ss,
+# so a 20 mV shift keeps the first search at five slots
+PRE_OFFSET_UNCERTAINTY = 0.01
 MISMATCH_CENTRE_WIDTH = 16e-3
 FIRST_SPAN_WIDTH = 8e-3
 STEP_UNCERTAINTY = 0.1
@@ -66,7 +69,7 @@ RETRIES = 2
 EXPECTED_HALF_SPAN = 0.396
 
 # slot timing: a slot is two clock cycles, sample on the first rising edge and strobe on the next
-FIRST_SAMPLE = 4
+FIRST_SAMPLE = 3
 CONTROL_DELAY = 0.2e-9
 START_LENGTH = 2.5e-9
 UPDATE_DELAY = 1.5e-9
@@ -322,7 +325,7 @@ def pair_figures(transitions_a, transitions_b):
 
 
 def first_brackets(pre_offset_mv, pre_gain_pct, centre_width=FIRST_CENTRE_WIDTH):
-    widths = (centre_width + 0.5 * STEP_UNCERTAINTY * 1e-3 * abs(pre_offset_mv), FIRST_SPAN_WIDTH)
+    widths = (centre_width + PRE_OFFSET_UNCERTAINTY * 1e-3 * abs(pre_offset_mv), FIRST_SPAN_WIDTH)
     scale_a = (100 + BASE_MIM_PCT) / (100 + BASE_MIM_PCT + pre_gain_pct)
     return {
         "a": Bracket(-1e-3 * pre_offset_mv, EXPECTED_HALF_SPAN * scale_a, widths),

@@ -266,6 +266,17 @@ def test_next_bracket_follows_the_code_change():
     assert unchanged.half_span == pytest.approx(0.4)
 
 
+def test_first_centre_search_takes_five_slots():
+    for pre_offset_mv in (20.0, -20.0):
+        brackets = bench.first_brackets(pre_offset_mv, 2.0)
+        assert brackets["a"].centre == pytest.approx(-1e-3 * pre_offset_mv)
+        assert brackets["a"].widths[0] == pytest.approx(1.2e-3)
+        assert brackets["b"].widths[0] == pytest.approx(1e-3)
+        assert max(bench.steps_for(bracket.widths[0]) for bracket in brackets.values()) == 5
+    # a mismatch sample searches its own comparator offset as well
+    assert bench.steps_for(bench.first_brackets(20.0, 2.0, bench.MISMATCH_CENTRE_WIDTH)["a"].widths[0]) == 9
+
+
 # sequencing
 def test_slot_timing():
     schedule = bench.Schedule((3, 2))

@@ -123,16 +123,18 @@ through 300 ohm, while track_start keeps a kit buffer, whose delay sets when tra
 pre-trim offset is a threshold shift of channel A's comparator input device xinput_p, and the
 pre-trim gain error is added MIM on A's top plates over a base of 2 % on both channels.
 
-Each pass is one transient from power-up. A slot is two clock periods: the input is sampled on
-one rising edge and compared on the next. The centre transition gives the offset, and the
-transition with bit 8 switched gives half the span. A search finds a transition to within 40 uV:
-after each decision the bench steps the input by half its last step towards the transition, and
-the top-plate voltage between the last two levels is the comparator's flip point. A probe
-samples two levels about the expected transition and places it where the top-plate voltage at
-the strobe equals the flip point found at the same temperature and supply, which takes two slots
-where a search takes six to nine. A probe whose decision lies more than 0.2 mV on the wrong side
-of the transition it gives runs the pass again with a search for that transition, and a search
-that misses its bracket widens it fourfold. A pass is tried three times at most.
+Each pass is one transient from power-up. The bootstrap capacitors charge for two and a half clock
+periods, a warm-up strobe sets the comparator's latch, and the first slot samples on the fourth
+rising edge. A slot is two clock periods: the input is sampled on one rising edge and compared on
+the next. The centre transition gives the offset, and the transition with bit 8 switched gives
+half the span. A search finds a transition to within 40 uV: after each decision the bench steps
+the input by half its last step towards the transition, and the top-plate voltage between the last
+two levels is the comparator's flip point. A probe samples two levels about the expected
+transition and places it where the top-plate voltage at the strobe equals the flip point found at
+the same temperature and supply, which takes two slots where a search takes five to nine. A probe
+whose decision lies more than 0.2 mV on the wrong side of the transition it gives runs the pass
+again with a search for that transition, and a search that misses its bracket widens it fourfold.
+A pass is tried three times at most.
 
 | Pass | Temperature and supply | Trim codes | Centre | Upper |
 |---|---|---|---|---|
