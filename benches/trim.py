@@ -79,6 +79,7 @@ RAMP = 0.1e-9
 STATE_CAP = 1e-12
 # about a kit buffer's output resistance
 CONTROL_RESISTANCE = 300
+BUFFER_CELL = "sky130_fd_sc_hd__buf_2"
 
 
 class BenchError(TrimError):
@@ -378,9 +379,21 @@ def drive(name, source, output):
     return f"r{name} {source} {output} {CONTROL_RESISTANCE}"
 
 
-def buffer(name, source, output, cell="sky130_fd_sc_hd__buf_2"):
+def buffer(name, source, output):
     # track_start keeps a kit buffer, whose delay sets when tracking starts
-    return f"x{name} {source} 0 0 bench bench {output} {cell}"
+    return f"x{name} {source} 0 0 bench bench {output} {BUFFER_CELL}"
+
+
+def kit_buffer(library):
+    # the buffer's own subcircuit, which saves ngspice about 4 CPU seconds of reading the library
+    try:
+        text = Path(library).read_text()
+    except OSError as error:
+        raise BenchError(f"the kit's cell library can't be read: {error}") from None
+    match = re.search(rf"^\.subckt {BUFFER_CELL} .*?^\.ends\b.*?$", text, re.S | re.M | re.I)
+    if not match:
+        raise BenchError(f"{library} holds no subcircuit {BUFFER_CELL}")
+    return match.group(0).splitlines()
 
 
 def channel_lines(channel):
@@ -434,11 +447,11 @@ def channel_lines(channel):
 
 
 def deck_text(pre_gain_pct, paths):
-    header, netlist, kit_cells = paths
+    header, netlist, library = paths
     lines = [f"Waitwin trim bench, pre-trim gain {pre_gain_pct:+g} %",
              f".include {header}",
              f".include {netlist}",
-             f".include {kit_cells}",
+             *kit_buffer(library),
              *reduced_channel(),
              "",
              "* supply and references"]

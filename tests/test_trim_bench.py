@@ -357,11 +357,38 @@ def test_codes_become_control_levels():
     assert sum(levels.values()) == 2 + 2 + 2 + 1
 
 
+KIT_LIBRARY = """* kit cells
+.subckt sky130_fd_sc_hd__buf_1 A VGND VNB VPB VPWR X
+X0 X A VGND VNB sky130_fd_pr__nfet_01v8 w=420000u l=150000u
+.ends
+.subckt sky130_fd_sc_hd__buf_2 A VGND VNB VPB VPWR X
+X0 X a_27_47# VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
+X1 a_27_47# A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=640000u l=150000u
+.ends
+.subckt sky130_fd_sc_hd__buf_4 A VGND VNB VPB VPWR X
+.ends
+"""
+
+
+def test_deck_takes_only_the_buffer_from_the_kit_library(tmp_path):
+    library = tmp_path / "kit.spice"
+    library.write_text(KIT_LIBRARY)
+    assert bench.kit_buffer(library) == KIT_LIBRARY.splitlines()[4:8]
+    library.write_text(KIT_LIBRARY.replace("buf_2", "buf_8"))
+    with pytest.raises(bench.BenchError, match="buf_2"):
+        bench.kit_buffer(library)
+    with pytest.raises(bench.BenchError, match="missing"):
+        bench.kit_buffer(tmp_path / "missing.spice")
+
+
 def test_deck_and_pass_commands(tmp_path):
     paths = (tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path / "kit.spice")
+    paths[2].write_text(KIT_LIBRARY)
     lines = bench.deck_text(-2.0, paths)
     assert lines[0].startswith("Waitwin trim bench")
     assert f".include {paths[0]}" in lines and f".include {paths[1]}" in lines
+    assert not any(str(paths[2]) in line for line in lines)
+    assert sum(line.startswith(".subckt sky130_fd_sc_hd__buf_2 ") for line in lines) == 1
     # only track_start keeps a kit buffer
     buffers = [line.split()[0] for line in lines if line.startswith("x") and "sky130_fd_sc_hd__" in line]
     assert buffers == ["xstart_a", "xstart_b"]
@@ -401,6 +428,7 @@ def test_start_shifts_channel_a_input_device(monkeypatch, tmp_path):
     fake = FakeSession()
     monkeypatch.setattr(bench, "Session", lambda log: fake)
     paths = (tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path / "kit.spice")
+    paths[2].write_text(KIT_LIBRARY)
     bench.Bench(tmp_path, paths, 20.0, 2.0).start(None)
     # +20 mV of offset makes the p-side device 20 mV stronger, on top of its mismatch draw
     assert fake.delvto == pytest.approx(1.25e-3 - 20e-3)
@@ -412,6 +440,7 @@ def test_start_fails_when_the_shift_does_not_hold(monkeypatch, tmp_path):
     fake.command = lambda text: fake.commands.append(text) or []
     monkeypatch.setattr(bench, "Session", lambda log: fake)
     paths = (tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path / "kit.spice")
+    paths[2].write_text(KIT_LIBRARY)
     with pytest.raises(bench.BenchError, match="delvto"):
         bench.Bench(tmp_path, paths, 20.0, 2.0).start(None)
 
