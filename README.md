@@ -70,8 +70,8 @@ On a fresh machine, these two commands do all the set-up and run the work:
     python3 -m pip install -e . pytest && make demo     # whole converter at tt, prints its codes and figures
     python3 -m pip install -e . pytest && make test     # builds the logic and passes the tests
 
-`make demo` runs the whole converter at tt on eight levels a channel with its logic in Icarus
-(the converter bench, a few minutes), prints each code as the simulation makes it, and ends with
+`make demo` runs the whole converter at tt on three levels a channel with its logic in Icarus
+(the converter bench, about five minutes), prints each code as the simulation makes it, and ends with
 the largest code error after each channel's line fit.
 
 `make signoff` runs the whole sign-off (`signoff run signoff/waitwin.toml`), as CI does in
@@ -149,12 +149,16 @@ the transitions of the residual pass, passes and cpu_s.
 
 `waitwin.model` converts a sine in both channels from block figures, in top-plate volts: each
 channel's sampling delay at its gain code, tracking time constant, the switch's third harmonic,
-kT/C, the comparator's noise, its DAC bit steps and its trim steps. The model bench
+kT/C, the comparator's noise with its reset terms, its DAC bit steps, the capacitance of every
+gain code built from each gain bit and each pair of neighbouring bits, and its trim steps. The model bench
 (`benches/model.py`) simulates those blocks at the run's corner, temperature and supply, applies
 the pre-trim mismatch in both signs, runs the trim procedure on the model's own record at 27 C
 and 1.8 V and prints the SNDR and the largest interleave spur of 8192 samples at 9.9 MHz. The
-agreement bench (`benches/agreement.py`) compares the whole converter's codes on a slow sine
-with the model's. doc/datasheet.rst gives the equations and the block decks.
+agreement bench (`benches/agreement.py`) runs the whole converter on a 1.7647 MHz sine, 17
+conversions a channel, and compares at least 16 distinct codes a channel with the model's codes at
+the nominal sampling edges. The skew_trimmed bench (`benches/skew_trimmed.py`) adds the trim
+bench's pre-trim gain mismatch as top-plate MIM, lets the trim procedure choose the gain codes from
+both plates' capacitance and runs the skew deck at those codes. doc/datasheet.rst gives the equations and the block decks.
 
 The conversion control has a self-checking testbench (`rtl/waitwin_control_tb.sv`) with a
 comparator model of each channel that decides on a known input through the DAC and trim
