@@ -12,4 +12,4 @@ stepping again, after which 20 ns of transient at tt took more than four CPU min
 Every pass now starts from power-up with every node at 0 V (``tran ... uic``), as the converter
 benches do. The sample drivers' latches are reset by the first rising clock edge with arm held
 high, a warm-up strobe sets the comparator's set-reset latch, and the first sample follows
-three and a half clock periods of hold in which the bootstrap capacitors charge.
+two and a half clock periods of hold in which the bootstrap capacitors charge.
