@@ -1,13 +1,13 @@
 Sign-off CPU time
 =================
 
-The table gives the time of every bench in the run of ``bash .ci/run`` on commit 5e79e51 in a
+The table gives the time of every bench in the run of ``bash .ci/run`` on commit 8f1c296 in a
 clean clone, on 8 cores with 8 runs at a time (``signoff run signoff/waitwin.toml -j 8``). Each
 run's time is taken from its folder, from the command file written at its start to the last
 write of its log (and of its post script's log). Every ngspice run uses one thread and no more
-runs than cores were started, so this time stands for the run's CPU time. The share is the
-plan's guide for each bench, out of a budget of 240 CPU minutes. The Magic extraction behind the
-benches (``make extracted``) and the array's own configuration are counted with the build below.
+runs than cores were started, so this time stands for the run's CPU time. A fault's own folder,
+which spans the runs it holds, is not counted again. The share is the plan's guide for each
+bench, out of a budget of 150 CPU minutes for the whole of ``.ci/run``.
 
 .. list-table::
    :header-rows: 1
@@ -18,106 +18,123 @@ benches (``make extracted``) and the array's own configuration are counted with 
      - Longest run, minutes
      - Share, CPU minutes
      - minutes setting
-   * - converter_gates
-     - 1
-     - 36.9
-     - 36.9
-     - 15
-     - 75
-   * - converter
-     - 3
-     - 26.2
-     - 8.8
-     - 15
-     - 45
-   * - conversion_time
-     - 2
-     - 26.2
-     - 13.8
-     - 12
-     - 60
    * - trim (24 runs for offset_residual and gain_residual, 5 for trim_mismatch)
      - 29
-     - 92.9
-     - 4.3
-     - 60 and 12
-     - 12
-   * - skew (30 samples at each corner) and skew_trimmed (9 runs)
-     - 99
-     - 21.5
-     - 0.3
-     - 60
-     - 30
+     - 98.7
+     - 4.4
+     - 45
+     - 10
    * - agreement
      - 3
-     - 22.2
-     - 7.9
-     - 15
+     - 64.0
+     - 22.3
+     - 25 with converter
+     - 32
+   * - skew (30 samples at each corner)
+     - 90
+     - 27.3
+     - 0.5
+     - 22 with skew_trimmed
      - 30
+   * - conversion_time
+     - 2
+     - 19.4
+     - 9.8
+     - 13
+     - 15
+   * - converter_gates
+     - 1
+     - 18.7
+     - 18.7
+     - 12
+     - 30
+   * - converter
+     - 3
+     - 14.6
+     - 5.4
+     - 25 with agreement
+     - 12
    * - model (every corner at 0 and 85 C)
      - 6
-     - 8.1
-     - 1.6
-     - 6
+     - 11.0
+     - 2.0
+     - 7
      - 10
    * - comparator_drift (30 samples at each corner at 0 and 85 C)
      - 180
-     - 6.3
-     - 0.05
-     - 8
+     - 8.7
+     - 0.1
+     - 6
      - 30
+   * - skew_trimmed (three pre-trim gains at each corner)
+     - 9
+     - 5.1
+     - 0.8
+     - 22 with skew
+     - 5
    * - flow
      - 1
-     - 3.4
-     - 3.4
-     - 8 with logic
+     - 4.7
+     - 4.7
+     - 4 with logic
      - 10
+   * - device_stress
+     - 6
+     - 2.4
+     - 0.5
+     - 3 with dac_steps
+     - 30
+   * - dac_steps
+     - 3
+     - 0.9
+     - 0.4
+     - 3 with device_stress
+     - 30
    * - logic
      - 1
      - 0.3
      - 0.3
-     - 8 with flow
-     - 30
-   * - device_stress
-     - 6
-     - 1.9
-     - 0.4
-     - 6
-     - 30
-   * - dac_steps
-     - 3
-     - 0.6
-     - 0.2
-     - -
+     - 4 with flow
      - 30
    * - faults: bootstrap_follower_ground (sndr, six runs), dac_bit2_weight (dac_steps, three), logic_offset_trim_late (logic)
      - 10
-     - 8.0
-     - 1.5
-     - 15
+     - 13.7
+     - 2.4
+     - 8
      - -
-   * - total
+   * - total of the benches
      -
-     - 254.6
+     - 289.5
      -
-     - 240
+     - 145
      -
 
-The run is over its budget. The whole of ``.ci/run`` took 42.5 minutes and 256.6 CPU minutes by
-``time`` (253.2 user, 3.4 system), with the package installation, the logic build, the tests,
-the layout and its extraction, and both configurations. Every bench stayed inside its minutes
-setting.
+The whole of ``.ci/run`` took 50.7 minutes and 293.1 CPU minutes by ``times`` at its end (289.5
+user, 3.6 system), with the package installation, the logic build, the table check, the tests
+(205 passed, 1 expected failure), the layout and its extraction, and both configurations. The
+array's own configuration ended SIGNOFF PASS and waitwin SIGNOFF OPEN. Every bench stayed inside
+its minutes setting.
 
-The same benches, with the agreement bench at eight codes a channel, took 204.1 CPU minutes by
-``time`` in ``signoff run signoff/waitwin.toml -j 8`` on commit 659a713 two hours earlier on the
-same machine, and 241.3 CPU minutes by run folders in a clean-clone CI run on commit 1bc0749
-between the two. Every bench moved by about the same share between those runs (the trim bench
-from 65.9 to 87.2 and then 92.9 minutes), so much of the spread is the host's speed and not the
-benches. Cutting the agreement bench from eight codes a channel to six took about 1.3 CPU
-minutes off each of its runs, less than that spread.
+The host's speed moved during the session. The dac_steps deck at tt took 13.4 s in its run
+folder during this CI run (at 04:11, among seven other runs), and 23.4 s in the same folder
+timing when it was run alone 25 minutes after the run ended. ``signoff sim signoff/waitwin.toml
+dac_steps --corner tt`` took 16.4 s of wall time at the start of the session and 25 to 27 s
+after the run. The same benches can therefore take about 1.7 times as long on this machine from
+one hour to the next, and the figures above hold for the speed of the run itself.
 
-Against the shares, converter_gates, converter, conversion_time, agreement and the trim bench are
-over and the rest are under. A 50 ns slot of the whole converter costs about 0.5 CPU minutes
-(converter bench), which is why the agreement bench holds six codes a channel where the plan
-asked for 32. On a machine of two cores the run would take about 130 minutes, beyond the 120
-that CI allows. The overrun stands in signoff/pending.
+The run is over its budget of 150 CPU minutes and 30 minutes of wall time, and its longest run
+(agreement at tt, 22.3 minutes) is over 20 minutes. Against the clean-clone run on commit 5e79e51
+(254.6 CPU minutes by run folders), converter_gates fell from 36.9 to 18.7 CPU minutes (three
+levels a channel), conversion_time from 26.2 to 19.4 (one conversion a channel), the converter
+bench from 26.2 to 14.6 (three levels a channel) and the trim bench's runs by about a tenth each
+in side-by-side runs. The agreement bench grew from 22.2 to 64.0 CPU minutes, because it now
+compares 16 codes a channel on a 1.7647 MHz sine where it compared six, and each 50 ns of the
+whole converter on that sine costs about 35 CPU seconds. skew_trimmed runs on its own bench
+(5.1), and the model bench (11.0) and its fault (12.4) grew with the DAC deck's twelve gain codes
+and the comparator's reset terms.
+
+Changes that were measured and not kept are in the design-failure notes: a looser ngspice
+tolerance (converter_reltol, trim_bench_tolerance), the trim bench's switches driven without
+their own logic (trim_bench_switch_logic), the trim passes in one transient
+(trim_bench_shared_transient), a shorter residual search (trim_residual_search_length) and
+one-level probes (trim_probe_one_level). The overrun stands in signoff/pending.
