@@ -110,7 +110,9 @@ transistors with the capacitor array extracted, unless a row says otherwise.
      - minor
      - A drawn array judged only in a configuration of kind models runs no DRC or LVS.
      - The array gets its own configuration of kind analog once drawn.
-     - The array is not drawn yet; layout_cdac_array stands in signoff/pending.
+     - The array's own configuration of kind analog (signoff/cdac_array.toml): DRC, LVS,
+       extraction and its bit-weight row, with the planted fault cdac_swapped_units caught by
+       its LVS.
 
 The first cut was reviewed in the same way. Its findings follow.
 
@@ -179,3 +181,124 @@ The first cut was reviewed in the same way. Its findings follow.
        resistance against about 0.1 ohm by hand.
      - reference_decap carries 0.12 ohm in series with the bank, so every bench has it.
      - conversion_time and converter rows.
+
+The design with its model, logic and datasheet was reviewed in the same way, by reading its
+cells, benches, model and datasheet and by short simulations of the suspected faults. Its
+findings follow. One proposed repair was worked through before it was built and is not taken
+(R25).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 28 30
+
+   * - Row
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R21
+     - serious
+     - The skew_trimmed row set A's trimmed gain code without the capacitance that the code
+       corrects, a state that trim never leaves: A at code 13 read -4.79 ps at tt without the
+       +2 % of top-plate MIM and -0.67 ps with it (schematic array).
+     - skew_trimmed is a bench of its own (``benches/skew_trimmed.py``). It adds the trim bench's
+       pre-trim gain mismatch as kit MIM on every top plate (2 % on both channels and -2, 0 or
+       +2 % more on A), measures both top plates' capacitance at 27 C and 1.8 V, lets the trim
+       procedure's ``first_pass_codes`` and ``second_pass_codes`` choose the gain codes, and runs
+       the skew deck at the corner with that MIM and those codes, without mismatch.
+     - skew_trimmed row, every corner: 4.41 and -3.17 ps at ss with -2 and +2 % (codes 52 and 12 against 32), unmet and in signoff/pending; -0.67 to 0.86 ps at tt and -2.56 to -1.86 ps at ff, met (clean-clone CI run on commit 8f1c296).
+   * - R22
+     - serious
+     - The agreement bench handed the model the transistors' track-fall times, and the model
+       added the delay that the skew deck measures from the nominal clock edge, so the
+       clock-to-track delay (177 to 321 ps) was counted twice, 0.84 LSB at tt and 1.2 LSB at ss
+       near the sine's zero crossings. Six codes a channel could not show it.
+     - The model samples at the nominal rising clock edge of each code. The sine is 1.7647 MHz
+       (3/17 of the channel rate) at 0.68 V peak, 17 conversions a channel, and each channel must
+       give at least 16 distinct compared codes over at least 768 codes of range, the start-up
+       code excluded. A test shows a double-counted 225 ps delay as up to 2 LSB.
+     - model_agreement row, every corner: 1 LSB at tt, ss and ff with 16 compared codes a channel (CI run on 8f1c296). The model half of the bench, run again on the transistor codes of an earlier tt run with the old track-fall instants, read 2 LSB on channel A against 1 LSB at the nominal edges.
+   * - R23
+     - serious
+     - The model was optimistic in three terms. Comparator drift entered at the comparator_drift
+       row's 0.3 mV while that row measures 0.45 mV. The gain ratio was a line through codes 0,
+       32 and 63, which misses the 0.2 % step at code 31 to 32. The comparator noise left out the
+       first stage's reset kT/C and the latch. None of the budget breaches was written down.
+     - Drift at 0.45 mV, the largest figure of the comparator_drift row (CI runs on commits
+       a9cec50 and 5e79e51), while that row is unmet. The gain ratio of every code is built
+       from bit 8's step at each gain bit alone and at each pair of neighbouring bits, because
+       neighbouring gain capacitors do not add (design-failure note Gain code built from single
+       gain bits). The comparator noise adds the first stage's and the latch's reset kT/C, each
+       divided by the first stage's gain, as estimates. The breaches are in the table below.
+     - sndr and interleave_spur rows: SNDR 54.9 to 56.6 dB and the interleave spur -66.5 to -63.0 dBc, against -66 dBc as a stretch row, over every corner at 0 and 85 C (model, CI run on 8f1c296); the model bench prints each noise term and each gain bit's share.
+   * - R24
+     - serious
+     - The gain trim is not binary: the step at code 31 to 32 is about 0.2 % against 0.087 %
+       elsewhere, because an unselected bit's top leg joins C_T and the legs are not scaled with
+       their capacitors.
+     - Not repaired yet. The model now carries the measured step of every code, so the sndr and
+       interleave_spur figures include it.
+     - gain_residual row (met); the gain-step row is not built yet and stands in signoff/pending.
+   * - R25
+     - serious
+     - Proposed: every gain capacitor on vcm while tracking, so that the tracking load does not
+       depend on the code. With the mismatch made as added C_T, A at code 32 then reads +3.94 ps
+       at tt and +3.47 ps at ss, because trim no longer cancels the capacitance difference, and
+       the legs opening at falling ½ race the offset trim, parking up to 0.85 mV of offset
+       charge on unselected capacitors.
+     - Not taken. The gain trim that restores C_T is kept, and R21 tests it as trim leaves it.
+     - none
+   * - R26
+     - minor
+     - characterise.run_deck checked the simulated temperature after it had returned, so a deck
+       that ignored .temp passed.
+     - The check runs before the deck's output is returned.
+     - tests/test_characterise.py runs a deck at 0 C and at 85.5 C while 85 C is asked for, and
+       both fail; the model and agreement benches run every block deck through it.
+   * - R27
+     - serious
+     - A clean-clone ``.ci/run`` of commit df8492e took 65 minutes and 410 CPU minutes on 8
+       cores (255 on a host about 1.6 times faster), so a machine of 2 cores would need 128 to
+       205 minutes against CI's 120. converter_gates alone was one run of 37 to 55 minutes.
+     - converter_gates and the converter bench at three levels a channel, conversion_time at one
+       conversion a channel, reset released at 13.4 ns, the trim bench's first search at five
+       slots, its first sample a slot earlier, its arm and compare controls through 300 ohm and
+       only the kit buffer's own subcircuit loaded, skew_trimmed on its own short bench. The
+       agreement bench's 16 codes a channel cost more than these cuts save.
+     - doc/cpu.rst from the closing CI run: 293.1 CPU minutes and 50.7 minutes for the whole run, against 150 and 30, so the budget stays in signoff/pending with its attempts.
+
+Budgets of the plan that the design breaks are listed below, each with the run that measures it.
+The rows of the specification that they serve are met unless the last column says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 30 26
+
+   * - Budget
+     - Plan
+     - Measured
+     - Run
+   * - Comparator input noise (.noise estimate with the reset terms)
+     - 400 uV rms
+     - 496 to 634 uV rms (integration 477 to 610 uV, first-stage reset 103 to 138 uV, latch reset 85 to 107 uV)
+     - model bench, every corner at 0 and 85 C
+   * - Comparator offset drift between channels, 3 sigma
+     - 0.3 mV
+     - 0.45 mV at ss, 85 C and 0.31 mV at ff, 0 C
+     - comparator_drift row, unmet
+   * - SNDR at 9.9 MHz with quantisation, the rows above and the interleave terms
+     - 56 dB
+     - 54.9 to 56.6 dB (the specification's 54 dB is met)
+     - sndr row
+   * - Gain residual, half step plus drift
+     - 0.053 + 0.05 %
+     - up to 0.111 % (ff, 85 C) (the specification's 0.15 % is met)
+     - gain_residual row
+   * - Skew at trimmed codes (project row)
+     - 3 ps
+     - 4.41 and -3.17 ps at ss
+     - skew_trimmed row, unmet at ss
+   * - CPU time of ``.ci/run``, and its longest run
+     - 150 CPU minutes, 20 minutes
+     - 293.1 CPU minutes and 50.7 minutes of wall time; longest run 22.3 minutes
+     - doc/cpu.rst
