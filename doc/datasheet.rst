@@ -113,7 +113,7 @@ Specification
 -------------
 
 Every figure comes from one run of the project's CI (``bash .ci/run``, which runs ``signoff run
-signoff/waitwin.toml``) on commit 5e79e51 in a clean clone. The last column says what was simulated: transistors (every analog block as schematic
+signoff/waitwin.toml``) on commit 8f1c296 in a clean clone. The last column says what was simulated: transistors (every analog block as schematic
 with estimated wire loads), the capacitor array as Magic extracts it from its layout, the
 behavioural model, the RTL or the OpenROAD flow's routed block. The corners are tt (1.8 V,
 27 C), ss (1.7 V, 0 C, high R and C) and ff (1.9 V, 85 C, low R and C). Rows that give 0 and
@@ -130,22 +130,22 @@ behavioural model, the RTL or the OpenROAD flow's routed block. The corners are 
      - From
    * - Conversion, logic as kit transistors: largest code error after each channel's line fit
      - 1 LSB
-     - 0.56 LSB
+     - 0.18 LSB (three levels a channel)
      - tt
      - transistors, extracted array
    * - Conversion, logic in Icarus: the same
      - 1 LSB
-     - 0.54, 0.52, 0.59 LSB
+     - 0.18, 0.18, 0.18 LSB (three levels a channel)
      - tt, ss, ff
      - transistors, extracted array
    * - Offset mismatch after trim, pre-trim ±20 mV and ±2 %
      - ±1.56 mV
-     - -0.30 to 0.29 mV
+     - -0.32 to 0.36 mV
      - tt, ss, ff at 0 and 85 C
      - transistors, extracted array
    * - Gain mismatch after trim, the same runs
      - ±0.15 %
-     - -0.111 to 0.101 %
+     - -0.111 to 0.100 %
      - tt, ss, ff at 0 and 85 C
      - transistors, extracted array
    * - Sampling-instant skew, untrimmed, mean ± 3 sigma of 30 mismatch samples
@@ -155,7 +155,7 @@ behavioural model, the RTL or the OpenROAD flow's routed block. The corners are 
      - transistors, extracted array
    * - Conversion time, all 10 bits and sampling, 1.7 V
      - 100 ns
-     - 81.9 ns at 0 C, 79.9 ns at 85 C
+     - 82.0 ns at 0 C, 79.5 ns at 85 C
      - ss
      - transistors, extracted array
    * - Power at 20 MS/s, reference charge included
@@ -165,17 +165,17 @@ behavioural model, the RTL or the OpenROAD flow's routed block. The corners are 
      - transistors, extracted array
    * - SNDR at 9.9 MHz, -1 dBFS, after trim
      - 54 dB
-     - 55.7 to 56.9 dB
+     - 54.9 to 56.6 dB
      - tt, ss, ff at 0 and 85 C
      - model
    * - Model against transistor codes on a slow sine
      - 2 LSB
-     - 1, 1, 1 LSB
+     - 1, 1, 1 LSB (16 codes a channel)
      - tt, ss, ff
      - transistors and model
    * - Interleave spur after trim (stretch)
      - -66 dBc
-     - unmet: -65.2 to -65.0 dBc at tt and ff, -68.4 to -68.2 dBc at ss
+     - unmet: -63.3 to -63.0 dBc at tt and ff, -66.5 to -66.4 dBc at ss
      - tt, ss, ff at 0 and 85 C
      - model
    * - Self-checking logic bench, Verilator and Icarus
@@ -198,9 +198,9 @@ behavioural model, the RTL or the OpenROAD flow's routed block. The corners are 
      - +0.218 and +0.148 ns
      - -
      - OpenROAD flow
-   * - Skew at trimmed gain codes, no mismatch (project row)
+   * - Skew after trim of ±2 % pre-trim gain mismatch made as top-plate MIM, no mismatch (project row)
      - ±3 ps
-     - unmet: -4.9 to 4.2, -6.1 to 7.4, -3.8 to 3.3 ps
+     - -0.67 to 0.86 ps, unmet: -3.17 to 4.41 ps, -2.56 to -1.86 ps
      - tt, ss, ff
      - transistors, extracted array
    * - Comparator offset drift from 27 C, 3 sigma of 30 samples (project row)
@@ -210,7 +210,7 @@ behavioural model, the RTL or the OpenROAD flow's routed block. The corners are 
      - transistors
    * - Bootstrap switch stress, 1.8 V devices (project row)
      - 1.95 V
-     - 1.935 V
+     - 1.934 V
      - tt, ss, ff at 0 and 85 C
      - transistors
    * - DAC bit-step error through the switches (project row)
@@ -219,12 +219,13 @@ behavioural model, the RTL or the OpenROAD flow's routed block. The corners are 
      - tt, ss, ff
      - transistors, extracted array
 
-.. figure:: converter_error.png
+.. figure:: model_agreement.png
    :width: 80 %
 
-   Code error against input after each channel's line fit, converter bench at tt, ss and ff
-   (transistors, extracted array, logic in Icarus), eight levels a channel. Made by
-   ``doc/plots.py`` from the sign-off run's files.
+   Transistor code against model code on the agreement bench's 1.7647 MHz sine at tt, ss and ff
+   (transistors with the extracted array and the logic in Icarus, against the model with its
+   blocks simulated at the same corner), 16 compared codes a channel. Made by ``doc/plots.py``
+   from the sign-off run's files.
 
 Rows printed as unmet stand in signoff/pending with their reasons and recorded attempts. The
 interleave spur is a stretch row and gates nothing.
@@ -296,13 +297,17 @@ A·sin(ωt + φ), the held top-plate voltage at the nominal instant t\ :sub:`n` 
 
 ::
 
-   r(g)  = C(g) / C(32)                            from bit 8's step at codes 0, 32 and 63
+   r(g)  = C(g) / C(32)                            built from each gain bit and neighbour pair
    θ     = ω (t_n + d(g) + s) + φ                  d(g): delay on a steady ramp, s: skew term
    a     = A / sqrt(1 + (ω τ r(g))²)               τ: tracking time constant at code 32
    v     = G (a sin θ + |h3| (f / 9.9 MHz) a³ sin(3θ + arg h3)) + n_kTC
    n_kTC ~ N(0, 2kT / (C_p r(g)))
 
-where G is the plate gain and h3 the switch's third harmonic at 9.9 MHz. Each of the ten
+where G is the plate gain and h3 the switch's third harmonic at 9.9 MHz. C(g) is C(0) plus the
+share of each selected gain bit, taken from bit 8's step at that bit alone, plus the joint share
+of each selected pair of neighbouring bits, taken from bit 8's step at the pair. Neighbouring gain
+capacitors couple, so their shares do not add (design-failure note Gain code built from single
+gain bits), and code 63 is simulated as a check on the sum. Each of the ten
 decisions compares v plus the comparator offset, o·Δo / r(g) and a comparator noise draw with
 zero, and moves the residue by the next bit's step w\ :sub:`k` / r(g) towards zero. The codes
 of both channels interleave, A on even samples.
@@ -319,26 +324,32 @@ of both channels interleave, A on even samples.
    * - d(0), d(63)
      - benches/skew.sp
      - the skew deck at A code 0 and B code 63, rising and falling ramps
-   * - w\ :sub:`0` to w\ :sub:`8`, bit 8 at codes 0, 32, 63, Δo, C\ :sub:`p`
+   * - w\ :sub:`0` to w\ :sub:`8`, bit 8 at codes 0, 1, 2, 4, 8, 16, 32, 3, 6, 12, 24, 48 and 63,
+       Δo, C\ :sub:`p`
      - benches/model_dac.sp
      - one whole channel holds vcm and raises each bit, the offset trim at +63 and 10 fC on one plate
    * - comparator noise
-     - benches/model_comparator_noise.sp and model_comparator.sp
+     - benches/model_comparator_noise.sp, model_comparator.sp and model_comparator_reset.sp
      - .noise with the strobe high and the first-stage nodes held 0.2 V below vdd, integrated to
-       1 / (2 T), where T is the time the first stage takes to fall by 0.45 V after a full strobe
+       1 / (2 T), where T is the time the first stage takes to fall by 0.45 V after a full strobe,
+       and added in power to the reset kT/C of the first-stage and latch nodes (their
+       capacitance from an AC run), each divided by the first stage's gain at 1 mV of input
 
 The model bench (``benches/model.py``) runs the blocks at the run's condition and the DAC and
 comparator again at 27 C and 1.8 V. It applies ±20 mV and ±2 % of pre-trim mismatch to channel A
 (the gain as added top-plate capacitance), runs the trim procedure on two model records of a
-164 kHz sine at 27 C and 1.8 V, adds the comparator_drift row's 0.3 mV and the skew row's
-10 ps with both signs, and converts 8192 samples of a -1 dBFS sine at 9.9 MHz (4055 cycles) at
+164 kHz sine at 27 C and 1.8 V, adds 0.45 mV of comparator drift and the skew row's 10 ps with
+both signs, and converts 8192 samples of a -1 dBFS sine at 9.9 MHz (4055 cycles) at
 the run's condition. Of the sixteen sign cases it prints the lowest SNDR and the highest
 interleave spur, the larger of the image at fs/2 - f and the offset tone at fs/2.
 
 Without mismatch the two channels' blocks are alike, so the model bench simulates one. The
 comparator is symmetric, so its own offset has no part that drifts without mismatch. The drift
 that the model sees comes from the offset and gain steps, which the DAC deck gives at 27 C and
-1.8 V and again at the run's condition, and from the comparator_drift row's bound of 0.3 mV.
+1.8 V and again at the run's condition, and from 0.45 mV of comparator drift. The
+comparator_drift row's bound is 0.3 mV, but the row is unmet and its largest figure is 0.45 mV at
+3 sigma at ss, 85 C (CI runs on commits a9cec50 and 5e79e51), so the model takes that figure
+while the row stays unmet.
 
 .. figure:: model_spectrum.png
    :width: 80 %
@@ -348,10 +359,12 @@ that the model sees comes from the offset and gain steps, which the DAC deck giv
    ``doc/plots.py`` from the sign-off run's files.
 
 The agreement bench (``benches/agreement.py``) runs the whole converter with its logic in Icarus
-on a 1.67 MHz sine of 0.56 V peak, six codes a channel, with A at offset +63 and gain 63 and
-B at offset -63 and gain 0, and converts the same sine at the transistors' own sampling
-instants on the model with its blocks simulated at the same corner. The first code of each
-channel is start-up and is not compared.
+on a 1.7647 MHz sine (3/17 of the channel rate) of 0.68 V peak, 17 conversions a channel, with A
+at offset +63 and gain 63 and B at offset -63 and gain 0, and converts the same sine on the model
+with its blocks simulated at the same corner. The model samples at the nominal rising clock edge
+of each code and adds its own delay d(g), so the clock-to-track delay is counted once. The first
+code of each channel is start-up and is not compared, and each channel must give at least 16
+distinct compared codes over at least 768 codes of range.
 
 Caveats
 -------
@@ -359,17 +372,24 @@ Caveats
 * The comparator noise is an estimate from .noise, because ngspice has no periodic noise
   analysis and its devices are silent in a transient. It holds the first stage at its
   integrating bias and takes the integration's bandwidth, which is the usual first-order
-  estimate of a StrongARM's input noise. kT/C is computed from the extracted plate capacitance.
+  estimate of a StrongARM's input noise, and adds the reset kT/C of the first-stage and latch
+  nodes referred to the input through the first stage's gain. kT/C is computed from the
+  extracted plate capacitance.
 * The macro has no reference buffer. The benches drive vrefp, vrefn and vcm through 1 ohm and
   0.5 nH, and a system must hold the references as well.
 * The trim is done at 27 C and 1.8 V at the die's own corner, and the residuals are judged over
   supply and temperature at that corner. The crossed corners (doc/crossed_corners.rst) are run
   outside sign-off.
 * The gain trim moves channel A's sampling instant by about 0.2 ps a code, because the selected
-  capacitance slows the sampling network. The skew at trimmed codes misses its 3 ps project
-  bound, and the model carries this delay at the trim codes it chooses.
+  capacitance slows the sampling network. Trimmed against pre-trim gain mismatch made as
+  top-plate MIM, the skew stays within its 3 ps project bound at tt and ff and misses it at ss
+  (4.41 and -3.17 ps), and the model carries this delay at the trim codes it chooses.
+* Some budgets of the design's plan are broken while the specification's rows that they serve
+  are met: the comparator's input noise is 496 to 634 uV rms against 400 uV (estimate with the
+  reset terms), its drift 0.45 mV against 0.3 mV, the SNDR 54.9 to 56.6 dB against the plan's
+  56 dB, and the gain residual up to 0.111 % against 0.103 % (doc/design_review.rst).
 * The comparator's offset drift misses 0.3 mV at ss, 85 C and ff, 0 C, and the model adds the
-  row's bound of 0.3 mV in both signs.
+  largest measured drift, 0.45 mV, in both signs.
 * The third harmonic of the sampling switch is taken at 9.9 MHz and scaled with frequency, as
   the on-resistance's modulation of the tracking lag scales. It lies near the fit's numerical
   floor (below -95 dBc).

@@ -13,7 +13,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from waitwin import measure, model  # noqa: E402
+from waitwin import model  # noqa: E402
 
 SPEC = ROOT / "build" / "signoff" / "waitwin" / "spec"
 DOC = ROOT / "doc"
@@ -41,28 +41,25 @@ def model_spectrum(run):
     figure.savefig(DOC / "model_spectrum.png", dpi=110)
 
 
-def converter_error(runs):
+def agreement(runs):
     figure, axis = plt.subplots(figsize=SIZE)
     for run, marker in zip(runs, "os^"):
-        table = measure.read_wrdata(run / "converter.txt")
-        vdd = {"tt": 1.8, "ss": 1.7, "ff": 1.9}[run.name]
-        samples, levels = measure.pair_levels(measure.decode_codes(table, vdd), measure.sampled_levels(table, vdd))
-        channels = np.array([channel for _, channel, _ in samples])
-        codes = np.array([code for _, _, code in samples])
-        volts = np.array([level for _, level in levels])
-        for channel, colour in ((0, "tab:blue"), (1, "tab:orange")):
-            mine = channels == channel
-            error = measure.line_residuals(volts[mine], codes[mine])
-            axis.plot(1e3 * volts[mine], error, marker, color=colour, ms=4, fillstyle="none",
-                      label=f"{run.name}, channel {'AB'[channel]}")
-    axis.axhline(1, color="grey", lw=0.8, ls="--")
-    axis.axhline(-1, color="grey", lw=0.8, ls="--")
-    axis.set(xlabel="differential input (mV)", ylabel="code error after line fit (LSB)", ylim=(-1.2, 1.2))
-    axis.set_title("converter bench: transistors, extracted array, logic in Icarus", fontsize=9)
+        rows = [line.split() for line in (run / "codes.txt").read_text().splitlines() if not line.startswith("#")]
+        if not rows:
+            raise SystemExit(f"{run / 'codes.txt'} holds no codes")
+        for channel, colour in (("A", "tab:blue"), ("B", "tab:orange")):
+            compared = [(int(row[3]), int(row[2]) - int(row[3])) for row in rows if row[1] == channel and row[4] == "1"]
+            axis.plot(*zip(*compared), marker, color=colour, ms=4, fillstyle="none",
+                      label=f"{run.name}, channel {channel}")
+    axis.axhline(2, color="grey", lw=0.8, ls="--")
+    axis.axhline(-2, color="grey", lw=0.8, ls="--")
+    axis.set(xlabel="model code", ylabel="transistor code - model code (LSB)", ylim=(-2.5, 2.5), xlim=(0, 1023))
+    axis.set_title("agreement bench: 1.7647 MHz sine, transistors with the extracted array against the model",
+                   fontsize=9)
     axis.legend(fontsize=7, ncol=3, loc="lower center")
     axis.grid(alpha=0.3)
     figure.tight_layout()
-    figure.savefig(DOC / "converter_error.png", dpi=110)
+    figure.savefig(DOC / "model_agreement.png", dpi=110)
 
 
 def main():
@@ -74,7 +71,7 @@ def main():
         codes = np.loadtxt(run / "model_record.txt", dtype=int)[:, 1].astype(float)
         return model.spectrum(codes, model.TEST_CYCLES).sndr_db
     model_spectrum(min(runs, key=sndr))
-    converter_error([SPEC / "converter" / corner for corner in ("tt", "ss", "ff")])
+    agreement([SPEC / "agreement" / corner for corner in ("tt", "ss", "ff")])
     subprocess.run(["make", "-C", str(ROOT), "layout-image"], check=True)
 
 
