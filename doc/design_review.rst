@@ -57,7 +57,7 @@ transistors with the capacitor array extracted, unless a row says otherwise.
    * - R7
      - serious
      - The CPU budget of the sign-off run did not close.
-     - converter_gates at 8 levels a channel with minutes = 45, trim bisection one sample and one
+     - converter_gates at three levels a channel, trim bisection one sample and one
        strobe a step, circuit faults on short rows, a CPU share for each bench.
      - The CI run's time, recorded at each landing.
    * - R8
@@ -133,11 +133,10 @@ The first cut was reviewed in the same way. Its findings follow.
        (gain_trim_switch to gain_trim_switch_32). On the drawn array the gain capacitors sit
        together beside the ports with their buses next to the array, and the top leg is one
        small nmos, so that an unselected bit's load stays small against its capacitor.
-     - skew_trimmed row (the skew bench at A codes 13, 31 and 51 against B at 32, every
-       corner). Channel A's delay now follows its selected capacitance at about 0.24 ps a code,
-       so the row misses by the tracking lag of C_T itself (-6.1 to 7.4 ps at ss in the CI run on commit a9cec50) and stays in
-       signoff/pending, as the design-failure notes on the trim plate load and the gain-trim
-       steps record. gain_residual row, met (-0.111 to 0.101 % over the 24 runs of that CI run).
+     - skew_trimmed row, now run as trim leaves the channels (R21): met at tt and ff and missed
+       at ss (4.41 and -3.17 ps in the CI run on commit 8f1c296), so it stays in signoff/pending,
+       as the design-failure notes on the trim plate load and the gain-trim steps record.
+       gain_residual row, met (-0.111 to 0.100 % over the 24 runs of that CI run).
    * - R16
      - serious
      - The same leg left 3 LSB of tail on the top plate 4.17 ns after the MSB step at ss, 0 C,
@@ -170,7 +169,7 @@ The first cut was reviewed in the same way. Its findings follow.
        simulates the extracted array with its parallel units merged. The trim bench runs in one
        ngspice session, and only the first and residual passes search for the offset; the gain
        and the second pass come from the top-plate voltage at two probe levels. The converter
-       bench runs 8 levels a channel, the skew deck holds the sampling network with the idle DAC
+       bench runs three levels a channel, the skew deck holds the sampling network with the idle DAC
        bits on one switch a side, and the planted low-bit fault is caught by the short
        dac_steps row.
      - The table in doc/cpu.rst (Sign-off CPU time), from the closing CI run: 186.8 CPU
