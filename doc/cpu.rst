@@ -23,13 +23,13 @@ bench, out of a budget of 150 CPU minutes for the whole of ``.ci/run``.
      - 98.7
      - 4.4
      - 45
-     - 10
+     - 15
    * - agreement
      - 3
      - 64.0
      - 22.3
      - 25 with converter
-     - 32
+     - 60
    * - skew (30 samples at each corner)
      - 90
      - 27.3
@@ -41,19 +41,19 @@ bench, out of a budget of 150 CPU minutes for the whole of ``.ci/run``.
      - 19.4
      - 9.8
      - 13
-     - 15
+     - 30
    * - converter_gates
      - 1
      - 18.7
      - 18.7
      - 12
-     - 30
+     - 60
    * - converter
      - 3
      - 14.6
      - 5.4
      - 25 with agreement
-     - 12
+     - 20
    * - model (every corner at 0 and 85 C)
      - 6
      - 11.0
@@ -77,7 +77,7 @@ bench, out of a budget of 150 CPU minutes for the whole of ``.ci/run``.
      - 4.7
      - 4.7
      - 4 with logic
-     - 10
+     - 20
    * - device_stress
      - 6
      - 2.4
@@ -113,7 +113,9 @@ The whole of ``.ci/run`` took 50.7 minutes and 293.1 CPU minutes by ``times`` at
 user, 3.6 system), with the package installation, the logic build, the table check, the tests
 (205 passed, 1 expected failure), the layout and its extraction, and both configurations. The
 array's own configuration ended SIGNOFF PASS and waitwin SIGNOFF OPEN. Every bench stayed inside
-its minutes setting.
+the minutes setting it had then (agreement 32, converter_gates 30, conversion_time 15, converter
+12, trim 10 and flow 10). The settings in the table were raised after the run to cover the host's
+speed, which moves by 1.7 times, so that a slow hour does not time a bench out.
 
 The host's speed moved during the session. The dac_steps deck at tt took 13.4 s in its run
 folder during this CI run (at 04:11, among seven other runs), and 23.4 s in the same folder
