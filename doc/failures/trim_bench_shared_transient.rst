@@ -10,7 +10,7 @@ outside sign-off on the decks of ``signoff sim signoff/waitwin.toml trim --sampl
 --at pre_offset_mv=20 --at pre_gain_pct=2``.
 
 With a leading slot
-----------------
+-------------------
 
 After the first pass the input steps down by 0.4 V from the upper probe to the second pass's
 first centre level. To give the first counted slot the same history as after power-up, the
@@ -39,7 +39,7 @@ level at the pause. Two runs of the same first pass on the same deck differed by
 with the host's load, which is more than the saving.
 
 Without a leading slot
--------------------
+----------------------
 
 At ss, 0 C, without the leading slot, the second pass read channel B's centre transition at
 -0.520 mV against -0.017 mV in its own transient, with the same first-pass codes. Its first
