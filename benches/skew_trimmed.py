@@ -26,13 +26,7 @@ spec.loader.exec_module(trim_bench)
 
 def added_mim(pre_gain_pct):
     """Kit MIM from each top plate to vcm: a base on both channels and pre_gain_pct more on A."""
-    lines = []
-    for channel, percent in (("a", trim_bench.BASE_MIM_PCT + pre_gain_pct), ("b", trim_bench.BASE_MIM_PCT)):
-        if percent > 0 and trim_bench.mim_side_um(percent) > 0:
-            side = trim_bench.mim_side_um(percent)
-            lines += [f"xadded_{channel}_{plate} {plate}_{channel} vcm sky130_fd_pr__cap_mim_m3_1 w={side:.4f} "
-                      f"l={side:.4f} mult=1" for plate in ("top_p", "top_n")]
-    return lines
+    return trim_bench.added_mim(pre_gain_pct, lambda channel, plate: f"{plate}_{channel}")
 
 
 def with_mim(lines, pre_gain_pct):

@@ -481,16 +481,23 @@ def deck_text(pre_gain_pct, paths):
     for channel in CHANNELS:
         lines += channel_lines(channel)
 
+    lines += ["", "* gain mismatch as added MIM, bottom plates at vcm"]
+    lines += added_mim(pre_gain_pct, lambda channel, plate: f"xchannel_{channel}.{plate}")
+    return lines + [".end"]
+
+
+def added_mim(pre_gain_pct, plate_node):
+    """Kit MIM from each top plate, named plate_node(channel, plate), to vcm."""
     # a negative capacitance can't be added, so both channels carry a base of added MIM on
     # each top plate and channel A a further pre_gain_pct (A 0 to 4 %, B 2 %)
-    lines += ["", "* gain mismatch as added MIM, bottom plates at vcm"]
+    lines = []
     for channel, percent in (("b", BASE_MIM_PCT), ("a", BASE_MIM_PCT + pre_gain_pct)):
         if percent > 0 and mim_side_um(percent) > 0:
             side = mim_side_um(percent)
             for plate in ("top_p", "top_n"):
-                lines.append(f"xadded_{channel}_{plate} xchannel_{channel}.{plate} vcm "
+                lines.append(f"xadded_{channel}_{plate} {plate_node(channel, plate)} vcm "
                              f"sky130_fd_pr__cap_mim_m3_1 w={side:.4f} l={side:.4f} mult=1")
-    return lines + [".end"]
+    return lines
 
 
 def pass_commands(schedule, codes, brackets, temp, vdd):
