@@ -7,7 +7,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from waitwin import blocks, characterise, command  # noqa: E402
+from waitwin import characterise, command  # noqa: E402
 from waitwin.blocks import BlockError  # noqa: E402
 from waitwin.ngspice import SimulationError  # noqa: E402
 from waitwin.trim import TrimCodes, TrimError, TrimPass, first_pass_codes, second_pass_codes  # noqa: E402
@@ -43,14 +43,8 @@ def code_commands(codes):
 def plate_capacitances(session, codes):
     # the gains of a trim pass, with no offset on either channel
     characterise.run_again(session, f"gain at codes {codes.gains}", TRIM_TEMP, code_commands(codes))
-    session.command("let probe_frequency = real(frequency)")
-    found = []
-    for channel in CHANNELS:
-        session.command(f"let plate_real = real(v(top_p_{channel}))")
-        session.command(f"let plate_imaginary = imag(v(top_p_{channel}))")
-        found.append(blocks.node_capacitance(session.vector("probe_frequency"), session.vector("plate_real"),
-                                             session.vector("plate_imaginary")))
-    return TrimPass(codes, (0.0, 0.0), tuple(found), ())
+    found = tuple(characterise.ac_capacitance(session, f"top_p_{channel}") for channel in CHANNELS)
+    return TrimPass(codes, (0.0, 0.0), found, ())
 
 
 def trimmed_codes(session, paths, pre_gain_pct):

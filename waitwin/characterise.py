@@ -180,19 +180,22 @@ def comparator(session, paths, temp, vdd):
 
     run_deck(session, "model_comparator_reset", deck_lines(BENCHES / "model_comparator_reset.sp", *paths, temp, vdd),
              temp)
-    # the library hands over real vectors only
-    session.command("let probe_frequency = real(frequency)")
-    capacitances = {}
-    for node in ("first", "latch"):
-        session.command(f"let {node}_real = real(v(x{node}.{node}_p))")
-        session.command(f"let {node}_imaginary = imag(v(x{node}.{node}_p))")
-        capacitances[node] = blocks.node_capacitance(session.vector("probe_frequency"), session.vector(f"{node}_real"),
-                                                     session.vector(f"{node}_imaginary"))
+    capacitances = {node: ac_capacitance(session, f"x{node}.{node}_p") for node in ("first", "latch")}
     session.command("destroy all")
     session.command("remcirc")
     reset = {node: reset_noise(capacitance, temp, first_gain) for node, capacitance in capacitances.items()}
     terms = {"integration": integration_noise, "first_reset": reset["first"], "latch_reset": reset["latch"]}
     return terms, end - start, first_gain, capacitances
+
+
+def ac_capacitance(session, node):
+    """Capacitance of a node that an ac run drives with 1 A, from its voltage (F)."""
+    # the library hands over real vectors only
+    session.command("let probe_frequency = real(frequency)")
+    session.command(f"let probe_real = real(v({node}))")
+    session.command(f"let probe_imaginary = imag(v({node}))")
+    return blocks.node_capacitance(session.vector("probe_frequency"), session.vector("probe_real"),
+                                   session.vector("probe_imaginary"))
 
 
 def built_error(channel, bit8):
