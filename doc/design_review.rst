@@ -237,7 +237,8 @@ findings follow. One proposed repair was worked through before it was built and 
        their capacitors.
      - Not repaired yet. The model now carries the measured step of every code, so the sndr and
        interleave_spur figures include it.
-     - gain_residual row (met); the gain-step row is not built yet and stands in signoff/pending.
+     - gain_residual row (met); the project row on the largest gain-trim step error is not built
+       yet.
    * - R25
      - serious
      - Proposed: every gain capacitor on vcm while tracking, so that the tracking load does not
