@@ -4,7 +4,7 @@ Capacitor array layout
 The layout of cdac_array holds one channel's differential capacitor DAC with its offset and
 gain trim capacitors, all sky130_fd_pr__cap_mim_m3_1. It is drawn by ``layout/cdac_array.py``
 with gdstk and written to ``build/layout/cdac_array.gds`` by ``make layout``. The cell measures
-166.8 x 165.9 um (27,671 um\ :sup:`2`).
+157.2 x 177.6 um (27,917 um\ :sup:`2`).
 
 .. figure:: cdac_array.png
    :width: 60 %
@@ -16,10 +16,10 @@ Floorplan
 ---------
 
 The array is two halves, p on the left and n on the right, and the n half is the exact mirror
-image of the p half. Each half is a grid of 16 columns and 40 rows at a pitch of 3.5 um across
+image of the p half. Each half is a grid of 16 columns and 43 rows at a pitch of 3.5 um across
 and 3.9 um up, with one capm unit centred in every cell. The 32 middle rows hold the binary
-array. Two rows above it and two below hold the offset trim, and the four rows below those hold
-the gain trim. A ring of 2 x 2 um dummy units surrounds each half, and the two inner ring
+array. Two rows above it and two below hold the offset trim, and the seven rows below those hold
+the gain trim, one bit a row. A ring of 2 x 2 um dummy units surrounds each half, and the two inner ring
 columns share one met4 strip.
 
 .. list-table:: Units of one half
@@ -39,11 +39,11 @@ columns share one met4 strip.
      - 2.65 fF
    * - gain trim, bits 5 to 0
      - 1.5 x 1.5 um
-     - 63, with one shorted dummy
+     - 63
      - 5.45 fF
    * - ring
      - 2 x 2 um
-     - 116, shorted
+     - 122, shorted
      -
 
 The unit values are those of the kit's model at tt, as measured by the testbench below.
@@ -82,8 +82,10 @@ Ports
      - met4, on the middle spine of each half
    * - bottom_p8..0, bottom_n8..0, dummy_p, dummy_n
      - met2, bus ends at the bottom edge, outer side of each half
-   * - offset_p5..0, offset_n5..0, gain_p5..0, gain_n5..0
+   * - offset_p5..0, offset_n5..0
      - met2, bus ends at the bottom edge, outside the binary buses
+   * - gain_p5..0, gain_n5..0
+     - met2, at the outer end of each gain row's track, between the ring and the buses
    * - vss
      - met4, the strip between the halves, tied to the substrate tap
 
@@ -101,14 +103,18 @@ Each offset-trim bit is split between a row above and a row below the binary arr
 way, so bits 5 to 1 are centred exactly. Offset bit 0 has its place taken by a dummy in the
 mirrored row, with both plates on the top plate, so it carries no charge.
 
-The gain-trim capacitors are not common-centroid. They sit together in the four rows next to the
-ports (bit 5 in two rows, bit 4 in one, bits 3 to 0 and a shorted dummy in the last), because an
-unselected gain plate is tied to its top plate and its wiring load then joins C_T. When each gain
-bit was split between rows above and below the array, its bus ran about 150 um along the side
-and carried more load than the small bits' capacitors, so the gain steps were far from binary
-(design-failure note Gain-trim steps on the drawn array). The trim procedure measures the gain
-step, so its matching does not matter. In the last row the small bits sit in order from the
-buses, and take the tracks furthest from the dummy ring below.
+The gain-trim capacitors are not common-centroid, because the trim procedure measures the gain
+step and their matching does not matter. Each gain bit has rows of its own below the offset rows
+(bit 5 two, every other bit one), and its units sit in order from column 0, the column next to the
+ring on the port side. The bit's track runs under its own units only, out past the ring to the
+bit's port, so every unit of every bit has the same 3.5 um of track and each bit the same lead.
+A met1 and met2 shield below each gain track, tied to vss through a tab of the ring dummy in
+column -1, keeps the track away from the row below. An unselected gain plate is tied to its top
+plate, so any load of its wiring joins C_T and leaves it when the bit is selected. The kit's MIM
+spreads by about 22 % between the corners and the wiring does not, so only a load that scales
+with the bit keeps the steps binary at every corner (design-failure notes Gain-trim steps on the
+drawn array and Uneven gain-trim steps). Bits 4 and 5 still see about 1 fF between their
+neighbouring rows, and the smaller pairs 0.1 to 0.5 fF (extraction).
 
 The script counts the units of every net and computes every centroid before it writes the GDS,
 and stops if a count differs from the schematic or a centroid of binary or offset bits 1 to 8
@@ -118,7 +124,7 @@ Dummies
 -------
 
 Ring dummies have both plates on vss, through a met3 tab and via3 under the ring's met4, and the
-two trim dummies have both plates on their top plate. LVS drops shorted devices, so the
+offset trim's dummy has both plates on its top plate. LVS drops shorted devices, so the
 schematic needs no change for them. dummy_p and dummy_n keep their single unit each.
 
 LVS and extraction

@@ -39,11 +39,17 @@ SIDE = {"binary": 2.0, "offset": 1.0, "gain": 1.5}
 TRACK_OFFSETS = [-1.65, -2.11, -2.57, -3.03, -3.49]
 TRACK_WIDTH = 0.32
 
-# bus order from the array outwards. The gain buses come first: they only reach the gain rows,
-# so no other bus lies between those rows and them, and the gain tracks stay short
-NETS = ["g5", "g4", "g3", "g2", "g1", "g0", "b8", "b7", "b6", "b5", "b4", "b3", "b2", "b1", "b0", "dummy",
-        "o5", "o4", "o3", "o2", "o1", "o0"]
+# bus order from the array outwards. The gain bits have no bus: each gain row's track ends in its
+# port beside the array, where that bit's switch sits
+NETS = ["b8", "b7", "b6", "b5", "b4", "b3", "b2", "b1", "b0", "dummy", "o5", "o4", "o3", "o2", "o1", "o0"]
+GAIN_NETS = ["g5", "g4", "g3", "g2", "g1", "g0"]
 BUS_START = -4.25
+# each gain bit's port beside the ring, between it and the first bus, and the shield under each
+# gain track, which a tab of the ring's dummy in column -1 ties to the substrate net
+GAIN_PORT_X = -3.55
+SHIELD_OFFSET = -2.3
+SHIELD_WIDTH = 0.26
+SHIELD_MET2_WIDTH = 0.5
 BUS_SPACE = 0.3
 
 # the three largest bits get wide buses doubled on met3, because their series resistance adds
@@ -98,15 +104,15 @@ def floorplan():
         rows[row] = (kind, nets)
         rows[31 - row] = (kind, mirrored(nets, "short"))
 
-    # gain rows together below the offset rows, next to the ports: an unselected gain plate is
-    # tied to the top plate, so its wiring must stay short (a bus along the array's height
-    # carried about 12 fF to the substrate, twice a unit). The trim procedure measures the gain
-    # steps, so they need no common centroid; the small bits sit in order from the buses, so
-    # that their tracks run side by side as little as possible
-    small = ["g0", "g1", "g1"] + ["g2"] * 4 + ["g3"] * 8 + ["short"]
-    below = {-3: ("gain", ["g5"] * COLUMNS), -4: ("gain", ["g5"] * COLUMNS),
-             -5: ("gain", ["g4"] * COLUMNS), -6: ("gain", small)}
-    rows.update(below)
+    # gain rows below the offset rows, one bit a row from the array's edge, so that every unit of
+    # every gain bit has the same wiring: its own 3.5 um of track, no track of another bit beside
+    # it and a shield below, and each bit the same lead to its port. An unselected gain plate is
+    # tied to the top plate, so any load of its wiring that does not scale with the bit makes the
+    # code steps uneven, and the kit's MIM spreads by about 22 % between the corners while the
+    # wiring does not. The trim procedure measures the gain steps, so they need no common centroid
+    for row, bit in zip(range(-3, -10, -1), (5, 5, 4, 3, 2, 1, 0)):
+        units = min(2 ** bit, COLUMNS)
+        rows[row] = ("gain", [f"g{bit}"] * units + [None] * (COLUMNS - units))
     return rows
 
 
@@ -114,11 +120,13 @@ def check_floorplan(rows):
     expected = {f"b{k}": 2 ** k for k in range(9)}
     expected.update({f"o{k}": 2 ** k for k in range(6)})
     expected.update({f"g{k}": 2 ** k for k in range(6)})
-    expected.update({"dummy": 1, "short": 2})
+    expected.update({"dummy": 1, "short": 1})
     counts = {}
     sums = {}
     for row, (kind, nets) in rows.items():
         for column, net in enumerate(nets):
+            if net is None:
+                continue
             counts[net] = counts.get(net, 0) + 1
             x, y = sums.get(net, (0.0, 0.0))
             sums[net] = (x + column - (COLUMNS - 1) / 2, y + row - 15.5)
@@ -181,6 +189,37 @@ class Half:
         self.rect(MET2, xc - 0.2, track - 0.16, xc + 0.2, bottom)
         self.via(VIA1, xc, track)
 
+    def gain_row(self, row, nets):
+        # the bit's units from column 0, each dropping to the bit's track, which runs out to the
+        # bit's port; below the track, a shield from the ring's dummy in column -1
+        net = nets[0]
+        yc = (row + 0.5) * PITCH_Y
+        track = yc + TRACK_OFFSETS[0]
+        x_end = 0.0
+        for column, unit in enumerate(nets):
+            if unit is None:
+                continue
+            if unit != net:
+                sys.exit(f"gain row {row} holds {unit} after {net}")
+            xc, _, half = self.unit(column, row, SIDE["gain"])
+            self.drop(xc, yc, half, track)
+            x_end = xc
+        self.rect(MET1, GAIN_PORT_X - 0.2, track - TRACK_WIDTH / 2, x_end + 0.2, track + TRACK_WIDTH / 2)
+        self.via(VIA1, GAIN_PORT_X, track)
+
+        shield = yc + SHIELD_OFFSET
+        tab = -0.5 * PITCH_X + 0.75
+        ring_bottom = yc - SIDE["binary"] / 2
+        self.rect(MET3, tab - 0.2, ring_bottom - 0.5, tab + 0.2, ring_bottom)
+        self.via(VIA2, tab, ring_bottom - 0.3)
+        self.rect(MET2, tab - 0.2, shield - 0.2, tab + 0.2, ring_bottom)
+        self.via(VIA1, tab, shield)
+        self.rect(MET1, tab - 0.2, shield - SHIELD_WIDTH / 2, (COLUMNS - 0.5) * PITCH_X + 0.4,
+                  shield + SHIELD_WIDTH / 2)
+        self.rect(MET2, tab - 0.2, shield - SHIELD_MET2_WIDTH / 2, (COLUMNS - 0.5) * PITCH_X + 0.4,
+                  shield + SHIELD_MET2_WIDTH / 2)
+        return net, track
+
     def draw(self, rows):
         first_row = min(rows)
         last_row = max(rows)
@@ -200,8 +239,14 @@ class Half:
                       x + 2.75, (last_row + 1.5) * PITCH_Y + 1.0)
 
         # units and their drops to the row's tracks
+        gain_ports = {}
         for row, (kind, nets) in sorted(rows.items()):
             yc = (row + 0.5) * PITCH_Y
+            if kind == "gain":
+                net, y = self.gain_row(row, nets)
+                gain_ports.setdefault(net, []).append(y)
+                self.rect(MET4, 0.5 * PITCH_X - 0.4, yc - 0.4, (COLUMNS - 0.5) * PITCH_X + 0.4, yc + 0.4)
+                continue
             present = [net for net in NETS if net in nets]
             if len(present) > len(TRACK_OFFSETS):
                 sys.exit(f"row {row} needs {len(present)} tracks")
@@ -242,6 +287,11 @@ class Half:
         for column in (4, 8, 12):
             self.rect(MET4, column * PITCH_X - 0.3, bottom, column * PITCH_X + 0.3, top)
         self.label(MET4_LABEL, f"top_{self.side}", 8 * PITCH_X, (first_row + 0.5) * PITCH_Y)
+
+        # gain ports, a bit's rows joined beside the ring
+        for net, ys in gain_ports.items():
+            self.rect(MET2, GAIN_PORT_X - 0.25, min(ys) - 0.25, GAIN_PORT_X + 0.25, max(ys) + 0.25)
+            self.label(MET2_LABEL, port_name(net, self.side), GAIN_PORT_X, min(ys))
 
         # buses down to the ports
         port_y = (first_row - 1) * PITCH_Y - PORT_DROP

@@ -7,8 +7,9 @@ import numpy as np
 import pytest
 
 from waitwin import trim
-from waitwin.trim import (LSB_MV, RecordError, TrimCodes, TrimError, TrimRangeError,
-                          choose_codes, measure_pass, offset_to_pins, pins_to_offset)
+from waitwin.trim import (GAIN_STEP, LSB_MV, RecordError, TrimCodes, TrimError, TrimPass,
+                          TrimRangeError, choose_codes, measure_pass, offset_to_pins,
+                          pins_to_offset)
 
 ROOT = Path(__file__).resolve().parents[1]
 AMPLITUDE_MV = 700.0
@@ -21,7 +22,7 @@ class Die:
     offsets_mv: tuple
     gain_errors: tuple
     offset_steps_mv: tuple = (0.45, 0.45)
-    gain_steps: tuple = (0.00105, 0.00105)
+    gain_steps: tuple = (GAIN_STEP, GAIN_STEP)
 
     def offset(self, channel, codes):
         return self.offsets_mv[channel] + codes.offsets[channel] * self.offset_steps_mv[channel]
@@ -67,6 +68,45 @@ def write_record(path, codes_a, codes_b):
     path.write_text("\n".join(lines) + "\n")
 
 
+def noise_free_pass(die, codes):
+    gains = tuple(die.gain(channel, codes) for channel in range(2))
+    offsets = tuple(die.offset(channel, codes) for channel in range(2))
+    return TrimPass(codes, offsets, gains, ())
+
+
+def predicted_residual(ratio, measured_at, chosen, step=GAIN_STEP):
+    """A's gain over B's at chosen, less one, from ratio measured at measured_at."""
+    def line(code):
+        return 1 + (code - 32) * step
+    return (ratio * line(chosen.gain_a) * line(measured_at.gain_b)
+            / (line(measured_at.gain_a) * line(chosen.gain_b)) - 1)
+
+
+def gain_moves(measured_at, chosen):
+    return chosen.gain_a - measured_at.gain_a, chosen.gain_b - measured_at.gain_b
+
+
+def check_gain_pair(ratio, measured_at, chosen, step=GAIN_STEP):
+    assert abs(predicted_residual(ratio, measured_at, chosen, step)) <= 0.5 * step * (1 + 1e-9)
+    assert abs(sum(gain_moves(measured_at, chosen))) <= 1
+
+
+def more_even_pairs(ratio, measured_at, chosen, steps):
+    """Gain pairs within half a step that move as many codes in all as chosen, split more evenly."""
+    codes = np.arange(trim.GAIN_MAX + 1)
+    line_a = 1 + (codes - 32) * steps[0]
+    line_b = 1 + (codes - 32) * steps[1]
+    residual = (ratio * (line_a / line_a[measured_at.gain_a])[:, None]
+                / (line_b / line_b[measured_at.gain_b])[None, :] - 1)
+    move_a = codes[:, None] - measured_at.gain_a
+    move_b = codes[None, :] - measured_at.gain_b
+    chosen_a, chosen_b = gain_moves(measured_at, chosen)
+    inside = np.abs(residual) <= 0.5 * min(steps) * (1 + 1e-9)
+    same_move = np.abs(move_a) + np.abs(move_b) == abs(chosen_a) + abs(chosen_b)
+    more_even = np.abs(move_a + move_b) < abs(chosen_a + chosen_b)
+    return np.argwhere(inside & same_move & more_even)
+
+
 def check_recovered(trim_pass, die):
     for channel in range(2):
         offset = die.offset(channel, trim_pass.codes)
@@ -77,12 +117,12 @@ def check_recovered(trim_pass, die):
 
 # recovery through both passes
 DIES = [
-    Die((12.3, -4.1), (0.013, -0.004), (0.43, 0.43), (0.0011, 0.0011)),
-    Die((-4.1, 12.3), (-0.004, 0.013), (0.43, 0.43), (0.0011, 0.0011)),
-    Die((-18.7, 2.2), (-0.017, 0.006), (0.47, 0.47), (0.00095, 0.00095)),
-    Die((2.2, -18.7), (0.006, -0.017), (0.415, 0.42), (0.0012, 0.00118)),
-    Die((0.8, -0.5), (-0.002, 0.0015), (0.41, 0.41), (0.0012, 0.0012)),
-    Die((-27.0, 3.0), (0.005, -0.005), (0.41, 0.41), (0.0009, 0.0009)),
+    Die((12.3, -4.1), (0.013, -0.004), (0.43, 0.43), (0.00075, 0.00075)),
+    Die((-4.1, 12.3), (-0.004, 0.013), (0.43, 0.43), (0.00075, 0.00075)),
+    Die((-18.7, 2.2), (-0.017, 0.006), (0.47, 0.47), (0.00058, 0.00058)),
+    Die((2.2, -18.7), (0.006, -0.017), (0.415, 0.42), (0.00084, 0.00083)),
+    Die((0.8, -0.5), (-0.002, 0.0015), (0.41, 0.41), (0.00082, 0.00082)),
+    Die((-27.0, 3.0), (0.005, -0.005), (0.41, 0.41), (0.00055, 0.00055)),
 ]
 
 
@@ -113,8 +153,9 @@ def test_two_passes_recover_and_match(case):
     for channel in range(2):
         if abs(second_codes.offsets[channel]) >= trim.MIN_STEP_SPAN:
             assert offset_steps[channel] == pytest.approx(die.offset_steps_mv[channel], rel=0.03)
-        if abs(second_codes.gains[channel] - 32) >= trim.MIN_STEP_SPAN:
-            assert gain_steps[channel] == pytest.approx(die.gain_steps[channel], rel=0.05)
+    move_a, move_b = gain_moves(first_codes, second_codes)
+    if abs(move_a - move_b) >= trim.MIN_STEP_SPAN:
+        assert gain_steps == pytest.approx(die.gain_steps, rel=0.05)
 
     final = trim.second_pass_codes(first, second)
     offset_residual, gain_residual = die.residuals(final)
@@ -123,9 +164,12 @@ def test_two_passes_recover_and_match(case):
 
     ideal = choose_codes(die.offsets_mv, [1 + error for error in die.gain_errors], TrimCodes(),
                          die.offset_steps_mv, die.gain_steps)
-    for chosen, best in zip((final.offset_a, final.gain_a, final.offset_b, final.gain_b),
-                            (ideal.offset_a, ideal.gain_a, ideal.offset_b, ideal.gain_b)):
+    for chosen, best in zip(final.offsets, ideal.offsets):
         assert abs(chosen - best) <= 1
+    # the ideal gain pair moves from the nominal codes and the final one from the second pass's,
+    # so the two can sit a balanced shift apart; compare their residuals, to a tenth of a step
+    _, ideal_gain_residual = die.residuals(ideal)
+    assert abs(gain_residual) <= abs(ideal_gain_residual) + 0.1
 
 
 def test_estimates_are_unbiased():
@@ -146,7 +190,7 @@ def test_estimates_are_unbiased():
 
 
 def test_unknown_amplitude_still_matches_channels():
-    die = Die((15.2, -6.4), (-0.012, 0.007), (0.46, 0.46), (0.00112, 0.00112))
+    die = Die((15.2, -6.4), (-0.012, 0.007), (0.46, 0.46), (0.00072, 0.00072))
     first_codes = TrimCodes()
     first = measure_pass(*make_record(die, first_codes, 7), first_codes)
     assert first.gains[1] == 1.0
@@ -159,7 +203,7 @@ def test_unknown_amplitude_still_matches_channels():
     offset_residual, gain_residual = die.residuals(final)
     assert abs(offset_residual) <= 0.6
     assert abs(gain_residual) <= 0.6
-    assert final.gain_b == 32
+    assert abs(sum(gain_moves(second_codes, final))) <= 1
 
 
 def test_first_pass_alone_misses_an_off_nominal_step():
@@ -178,16 +222,21 @@ def test_code_choice_known_answer():
     codes = choose_codes((-3.0, 10.0), (1.0, 1.0))
     assert codes == TrimCodes(offset_a=7, gain_a=32, offset_b=-22, gain_b=32)
 
-    assert choose_codes((0.0, 0.0), (1.01, 1.0)).gain_a == 23
-    assert choose_codes((0.0, 0.0), (1.0, 1.01)).gain_a == 42
+    for gains in ((1.01, 1.0), (1.0, 1.01)):
+        check_gain_pair(gains[0] / gains[1], TrimCodes(), choose_codes((0.0, 0.0), gains))
     assert choose_codes((10.0, -3.0), (1.0, 1.0), offset_steps_mv=0.9).offset_a == -11
 
 
 def test_code_choice_uses_the_codes_of_the_measurement():
     measured_at = TrimCodes(offset_a=5, gain_a=40, offset_b=-3, gain_b=30)
     offsets = (10.0 + 5 * 0.45, -3.0 - 3 * 0.45)
-    gains = (1.0 * (1 + 8 * 0.00105), 1.0 * (1 - 2 * 0.00105))
-    assert choose_codes(offsets, gains, measured_at) == choose_codes((10.0, -3.0), (1.0, 1.0))
+    gains = (1 + 8 * GAIN_STEP, 1 - 2 * GAIN_STEP)
+    codes = choose_codes(offsets, gains, measured_at)
+    assert codes.offsets == choose_codes((10.0, -3.0), (1.0, 1.0)).offsets
+    # the gain pair starts from the measured codes, so it matches the untrimmed gains with equal
+    # codes but not necessarily at the nominal code
+    assert codes.gain_a == codes.gain_b
+    check_gain_pair(gains[0] / gains[1], measured_at, codes)
 
 
 def test_code_choice_moves_b_only_beyond_a_range():
@@ -207,7 +256,7 @@ def test_code_choice_over_random_mismatch():
     b_moved = 0
     for _ in range(10_000):
         die_offset_step = rng.uniform(0.41, 0.48)
-        die_gain_step = rng.uniform(0.0009, 0.0012)
+        die_gain_step = rng.uniform(0.00055, 0.00085)
         offset_steps = die_offset_step * (1 + rng.uniform(-0.01, 0.01, 2))
         gain_steps = die_gain_step * (1 + rng.uniform(-0.01, 0.01, 2))
         offset_b = rng.uniform(-10, 10)
@@ -222,7 +271,10 @@ def test_code_choice_over_random_mismatch():
         worst_offset = max(worst_offset, abs(offset_residual))
         worst_gain = max(worst_gain, abs(gain_residual))
 
-        assert codes.gain_b == 32
+        # a split more uneven than one code only where no more even one lands within half a step
+        if abs(sum(gain_moves(TrimCodes(), codes))) > 1:
+            ratio = (1 + die.gain_errors[0]) / (1 + die.gain_errors[1])
+            assert len(more_even_pairs(ratio, TrimCodes(), codes, gain_steps)) == 0
         best_b = int(np.clip(np.round(-offset_b / offset_steps[1]), -63, 63))
         if codes.offset_b != best_b:
             b_moved += 1
@@ -231,6 +283,13 @@ def test_code_choice_over_random_mismatch():
     assert worst_offset <= 0.55
     assert worst_gain <= 0.55
     assert b_moved > 0
+
+
+def test_matched_channels_at_off_nominal_codes_stay_put():
+    measured_at = TrimCodes(gain_a=20, gain_b=44)
+    codes = trim.first_pass_codes(TrimPass(measured_at, (0.0, 0.0), (1.0, 1.0), ()))
+    assert abs(predicted_residual(1.0, measured_at, codes)) <= 0.5 * GAIN_STEP * (1 + 1e-9)
+    assert sum(np.abs(gain_moves(measured_at, codes))) <= 1
 
 
 def test_mismatch_beyond_range_fails():
@@ -247,6 +306,8 @@ def test_code_choice_rejects_bad_arguments():
         choose_codes((0.0, float("nan")), (1.0, 1.0))
     with pytest.raises(TrimError):
         choose_codes((0.0, 0.0), (1.0, 1.0), offset_steps_mv=0.0)
+    with pytest.raises(TrimError):
+        choose_codes((0.0, 0.0), (1.0, 1.0), gain_steps=0.0)
     with pytest.raises(TrimError, match="one for each channel"):
         choose_codes((0.0, 0.0, 0.0), (1.0, 1.0))
     with pytest.raises(TrimError):
@@ -264,6 +325,45 @@ def test_second_pass_catches_reversed_polarity():
                           amplitude_mv=AMPLITUDE_MV)
     with pytest.raises(TrimError, match="channel A .* polarity"):
         trim.second_pass_codes(first, second)
+
+
+# common gain step
+def test_common_step_from_both_channels_moving():
+    die = Die((0.0, 0.0), (0.008, -0.004), gain_steps=(0.00071, 0.00071))
+    first = noise_free_pass(die, TrimCodes())
+    second = noise_free_pass(die, TrimCodes(gain_a=25, gain_b=39))
+    _, gain_steps = trim.estimate_steps(first, second)
+    assert gain_steps == pytest.approx(die.gain_steps, rel=1e-9)
+
+
+def test_second_pass_catches_reversed_gain_polarity():
+    die = Die((0.0, 0.0), (0.008, -0.004), gain_steps=(-GAIN_STEP, -GAIN_STEP))
+    first = noise_free_pass(die, TrimCodes())
+    second = noise_free_pass(die, trim.first_pass_codes(first))
+    with pytest.raises(TrimError, match="polarity"):
+        trim.second_pass_codes(first, second)
+
+
+# non-uniform gain codes
+def carry_gain(code, step=0.00066, carry_error=0.00002):
+    # bit k weighs 2^k steps less a fixed error, a non-binary error like the drawn array's
+    return 1 + sum(((code >> bit) & 1) * (2 ** bit * step - carry_error) for bit in range(6))
+
+
+def test_two_passes_on_non_uniform_gain_codes():
+    def measured(codes, mismatch):
+        gains = ((1 + mismatch) * carry_gain(codes.gain_a), carry_gain(codes.gain_b))
+        return TrimPass(codes, (0.0, 0.0), gains, ())
+
+    residuals = []
+    for mismatch in np.arange(-40, 41) * 0.0005:
+        first = measured(TrimCodes(), mismatch)
+        second = measured(trim.first_pass_codes(first), mismatch)
+        gain_a, gain_b = measured(trim.second_pass_codes(first, second), mismatch).gains
+        residuals.append(100 * (gain_a / gain_b - 1))
+    worst = max(residuals, key=abs)
+    print(f"worst residual {worst:+.4f} % of {len(residuals)} cases")
+    assert abs(worst) <= 0.15
 
 
 # pins
@@ -355,7 +455,7 @@ def parse_codes(text):
 
 
 def test_cli_round_trip(tmp_path):
-    die = Die((-9.3, 4.4), (0.011, -0.006), (0.44, 0.44), (0.001, 0.001))
+    die = Die((-9.3, 4.4), (0.011, -0.006), (0.44, 0.44), (0.00063, 0.00063))
     first_codes = TrimCodes(3, 30, -2, 32)
     first_record = tmp_path / "first.txt"
     write_record(first_record, *make_record(die, first_codes, 21))

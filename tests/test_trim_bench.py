@@ -7,6 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from waitwin import trim
 from waitwin.trim import TrimCodes, TrimError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -256,7 +257,7 @@ def test_next_bracket_follows_the_code_change():
     new = TrimCodes(offset_a=44, gain_a=42)
     bracket = bench.next_bracket(measured, old, new, "a")
     assert bracket.centre == pytest.approx(-20e-3 - 44 * 0.45e-3)
-    ratio = 1 / (1 + 10 * 0.00105)
+    ratio = 1 / (1 + 10 * trim.GAIN_STEP)
     assert bracket.half_span == pytest.approx(0.4 * ratio)
     assert bracket.widths[0] > 0.1 * 44 * 0.45e-3
     assert bracket.widths[1] > 0.1 * (1 - ratio) * 0.4
@@ -479,7 +480,7 @@ def test_command_fails_on_a_garbled_parameter(tmp_path):
 # the whole procedure against a model channel pair
 class ModelPair:
     offset_step_mv = 0.44
-    gain_step = 0.00098
+    gain_step = 0.00062
 
     def __init__(self, offsets_mv, half_spans, drift_mv=0.0):
         self.offsets_mv = offsets_mv
@@ -551,7 +552,8 @@ def test_procedure_on_a_model_pair(monkeypatch, tmp_path, capsys, pre_offset_mv,
     # half a step plus the drift, and the gain within half a step
     assert abs(figures["offset_residual_mv"] - 0.2) <= 0.5 * model.offset_step_mv + 1e-9
     assert abs(figures["gain_residual_pct"]) <= 50 * model.gain_step + 1e-9
-    assert figures["gain_trim_b"] == 32
+    # both channels take about half of the gain move
+    assert abs(figures["gain_trim_a"] + figures["gain_trim_b"] - 64) <= 1
 
 
 def test_procedure_widens_a_missed_bracket(monkeypatch, tmp_path, capsys):

@@ -28,9 +28,9 @@ SLOT_CODES = (0, 1, 2, 4, 8, 16, 3, 6, 12, 24, 48, 63)
 BIT8_TIMES = {32: BIT_TIMES[8],
               **{code: (109.9 + 11 * slot, 114.9 + 11 * slot) for slot, code in enumerate(SLOT_CODES)}}
 # code 63 is built from the bits and checked against its own step to within a code at ff, where a
-# code is smallest (0.082 %)
+# code is smallest (0.056 %)
 CHECK_CODE = 63
-BUILT_LIMIT = 8e-4
+BUILT_LIMIT = 5.6e-4
 OFFSET_TIMES = (89.9, 94.9)
 CHARGE_TIMES = (96.9, 104.0)
 CHARGE = 2e-6 * 5e-9

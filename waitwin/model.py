@@ -86,10 +86,9 @@ class Channel:
     def gain_bit_shares(self):
         """C(0) / C(32), each gain bit's own share and each two neighbouring bits' joint share.
 
-        Bit 8's step falls as 1 / C(g). Two neighbouring gain bits add 0.04 to 0.12 % of C(32) less
-        together than alone on the extracted array (tt, 27 C), other pairs 0.02 % at most, so
-        single bits alone build code 63 0.4 % too high and the neighbours' joint shares bring it
-        within 0.04 %.
+        Bit 8's step falls as 1 / C(g). Two gain bits in neighbouring rows of the extracted array
+        add up to about 0.04 % of C(32) less together than alone (bits 4 and 5, 1 fF between their
+        rows), so the neighbours' joint shares are kept.
         """
         ratios = dict(zip(GAIN_STEP_CODES, (self.bit8_steps[GAIN_STEP_CODES.index(trim.GAIN_NOMINAL)] / step
                                             for step in self.bit8_steps)))

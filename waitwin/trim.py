@@ -4,7 +4,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
-from scipy import fft
+from scipy import fft, optimize
 
 FULL_SCALE_MV = 1600.0
 LSB_MV = FULL_SCALE_MV / 1024
@@ -17,7 +17,8 @@ OFFSET_LIMIT = 63
 GAIN_MAX = 63
 GAIN_NOMINAL = 32
 OFFSET_STEP_MV = 0.45
-GAIN_STEP = 0.00105
+# a gain code's mean step on the drawn array with its switches at tt, 27 C, 1.8 V (gain_sweep bench)
+GAIN_STEP = 0.00066
 OFFSET_CODES = np.arange(-OFFSET_LIMIT, OFFSET_LIMIT + 1)
 GAIN_CODES = np.arange(GAIN_MAX + 1)
 
@@ -30,7 +31,7 @@ MIN_STEP_SPAN = 4
 
 # steps outside these windows mean a polarity or bit-order slip, not a process spread
 OFFSET_STEP_WINDOW_MV = (0.31, 0.60)
-GAIN_STEP_WINDOW = (0.000675, 0.0015)
+GAIN_STEP_WINDOW = (0.0004, 0.0011)
 
 CHANNEL_NAMES = ("A", "B")
 
@@ -216,14 +217,9 @@ def measure_pass(codes_a, codes_b, trim_codes=TrimCodes(), amplitude_mv=None, cy
     return TrimPass(trim_codes, offsets, gains, (channel_a, channel_b))
 
 
-def _match(levels_a, levels_b, best_b, step_a, relative):
-    if relative:
-        residual = levels_a[:, None] / levels_b[None, :] - 1
-        half = 0.5 * step_a / levels_b[None, :]
-    else:
-        residual = levels_a[:, None] - levels_b[None, :]
-        half = 0.5 * step_a
-    closeness = np.abs(residual) / (half * (1 + 1e-9))
+def _match(levels_a, levels_b, best_b, step_a):
+    residual = levels_a[:, None] - levels_b[None, :]
+    closeness = np.abs(residual) / (0.5 * step_a * (1 + 1e-9))
     admissible = closeness <= 1
     if not admissible.any():
         return None
@@ -235,9 +231,31 @@ def _match(levels_a, levels_b, best_b, step_a, relative):
     return int(index_a), int(index_b)
 
 
+def _gain_pair(ratio, codes, slope_a, slope_b):
+    """Gain codes of both channels that bring A's gain over B's within half a code of one.
+
+    ratio is A's gain over B's at codes, and each channel's gain follows its code on a line of its
+    slope. Of the pairs that reach, the one that moves neither channel further than it must, then
+    the fewest codes in all, then the closest.
+    """
+    levels_a = (1 + (GAIN_CODES - GAIN_NOMINAL) * slope_a) / (1 + (codes.gain_a - GAIN_NOMINAL) * slope_a)
+    levels_b = (1 + (GAIN_CODES - GAIN_NOMINAL) * slope_b) / (1 + (codes.gain_b - GAIN_NOMINAL) * slope_b)
+    residual = ratio * levels_a[:, None] / levels_b[None, :] - 1
+    closeness = np.abs(residual) / (0.5 * min(slope_a, slope_b) * (1 + 1e-9))
+    admissible = np.flatnonzero(closeness <= 1)
+    if not admissible.size:
+        return None
+    move_a, move_b = np.meshgrid(np.abs(GAIN_CODES - codes.gain_a), np.abs(GAIN_CODES - codes.gain_b), indexing="ij")
+    largest = np.maximum(move_a, move_b).ravel()[admissible]
+    total = (move_a + move_b).ravel()[admissible]
+    best = admissible[np.lexsort((closeness.ravel()[admissible], total, largest))[0]]
+    index_a, index_b = np.unravel_index(best, closeness.shape)
+    return int(index_a), int(index_b)
+
+
 def choose_codes(offsets_mv, gains, codes=TrimCodes(), offset_steps_mv=OFFSET_STEP_MV,
                  gain_steps=GAIN_STEP):
-    """Choose the four trim codes that put channel A onto channel B.
+    """Choose the four trim codes that match channel A to channel B.
 
     offsets_mv are the input-referred offsets of A and B in mV, and gains their
     gains in any one unit (codes per volt, or amplitudes of one sine), both
@@ -253,30 +271,28 @@ def choose_codes(offsets_mv, gains, codes=TrimCodes(), offset_steps_mv=OFFSET_ST
     if min(gain_a, gain_b) <= 0:
         raise TrimError(f"gains must be positive, got {gain_a} and {gain_b}")
 
-    # untrimmed values
+    # untrimmed offsets
     untrimmed_a = offset_a - codes.offset_a * step_a
     untrimmed_b = offset_b - codes.offset_b * step_b
-    nominal_a = gain_a / (1 + (codes.gain_a - GAIN_NOMINAL) * slope_a)
-    nominal_b = gain_b / (1 + (codes.gain_b - GAIN_NOMINAL) * slope_b)
 
     # offset pair
     levels_a = untrimmed_a + OFFSET_CODES * step_a
     levels_b = untrimmed_b + OFFSET_CODES * step_b
     best_b = int(np.argmin(np.abs(levels_b)))
-    offset_pair = _match(levels_a, levels_b, best_b, step_a, relative=False)
+    offset_pair = _match(levels_a, levels_b, best_b, step_a)
     if offset_pair is None:
         raise TrimRangeError(
             f"offset mismatch of {untrimmed_a - untrimmed_b:+.2f} mV between channels A and B "
             f"is beyond the combined trim range of {OFFSET_LIMIT * (step_a + step_b):.1f} mV")
 
     # gain pair
-    levels_a = nominal_a * (1 + (GAIN_CODES - GAIN_NOMINAL) * slope_a)
-    levels_b = nominal_b * (1 + (GAIN_CODES - GAIN_NOMINAL) * slope_b)
-    gain_pair = _match(levels_a, levels_b, GAIN_NOMINAL, nominal_a * slope_a, relative=True)
+    gain_pair = _gain_pair(gain_a / gain_b, codes, slope_a, slope_b)
     if gain_pair is None:
+        nominal = (gain_a / (1 + (codes.gain_a - GAIN_NOMINAL) * slope_a)) / (
+            gain_b / (1 + (codes.gain_b - GAIN_NOMINAL) * slope_b))
         reach = 100 * (GAIN_MAX - GAIN_NOMINAL) * (slope_a + slope_b)
         raise TrimRangeError(
-            f"gain mismatch of {100 * (nominal_a / nominal_b - 1):+.3f} % between channels A and B "
+            f"gain mismatch of {100 * (nominal - 1):+.3f} % between channels A and B "
             f"is beyond the combined trim range of about {reach:.1f} %")
 
     return TrimCodes(
@@ -293,9 +309,21 @@ def _fill(estimates, nominal):
     return tuple(fallback if value is None else value for value in estimates)
 
 
+def _common_step(observed, first, second):
+    """The one gain step of both channels that moves A's gain over B's by observed from the
+    first codes to the second, each channel's gain on a line through its nominal code."""
+    def moved(step):
+        def line(code):
+            return 1 + (code - GAIN_NOMINAL) * step
+        return (line(second.gain_a) * line(first.gain_b)) / (line(first.gain_a) * line(second.gain_b)) - observed
+    low, high = 1e-6, 0.9 / (GAIN_MAX - GAIN_NOMINAL + 1)
+    if moved(low) * moved(high) > 0:
+        return None
+    return float(optimize.brentq(moved, low, high, xtol=1e-14))
+
+
 def estimate_steps(first, second):
     offset_steps = []
-    gain_steps = []
     for channel in range(2):
         name = CHANNEL_NAMES[channel]
 
@@ -311,21 +339,23 @@ def estimate_steps(first, second):
                     "and bit order")
         offset_steps.append(step)
 
-        first_code = first.codes.gains[channel] - GAIN_NOMINAL
-        second_code = second.codes.gains[channel] - GAIN_NOMINAL
-        slope = None
-        if abs(second_code - first_code) >= MIN_STEP_SPAN:
-            ratio = second.gains[channel] / first.gains[channel]
-            slope = (ratio - 1) / (second_code - ratio * first_code)
-            low, high = GAIN_STEP_WINDOW
-            if not low <= slope <= high:
-                raise TrimError(
-                    f"gain trim of channel {name} moved the gain by {100 * slope:+.4f} % a code "
-                    f"over {second_code - first_code:+d} codes, outside {100 * low} to "
-                    f"{100 * high} %; check the trim polarity and bit order")
-        gain_steps.append(slope)
+    # without the tester's amplitude only A's gain over B's is known, so the two channels, one
+    # circuit on one die, share one step, found from how far that ratio moved with the codes
+    span = ((second.codes.gain_a - first.codes.gain_a) - (second.codes.gain_b - first.codes.gain_b))
+    gain_step = GAIN_STEP
+    if abs(span) >= MIN_STEP_SPAN:
+        observed = (second.gains[0] / second.gains[1]) / (first.gains[0] / first.gains[1])
+        found = _common_step(observed, first.codes, second.codes)
+        low, high = GAIN_STEP_WINDOW
+        if found is None or not low <= found <= high:
+            per_code = 100 * (observed - 1) / span
+            raise TrimError(
+                f"gain trim moved A's gain over B's by {per_code:+.4f} % a code of A against B over "
+                f"{span:+d} codes, outside {100 * low} to {100 * high} %; check the trim polarity "
+                "and bit order")
+        gain_step = found
 
-    return _fill(offset_steps, OFFSET_STEP_MV), _fill(gain_steps, GAIN_STEP)
+    return _fill(offset_steps, OFFSET_STEP_MV), (gain_step, gain_step)
 
 
 def first_pass_codes(first):

@@ -45,4 +45,6 @@ Fix
 The model adds each bit's own share and the joint share of each two neighbouring bits, from bit 8's
 step at codes 3, 6, 12, 24 and 48 as well. That builds C(63) / C(32) within 0.023 to 0.049 % of
 its own step over the three corners at 0 and 85 C (model bench), and the model bench fails when
-the built and the simulated code 63 differ by more than 0.08 %, a gain code at ff.
+the built and the simulated code 63 differ by more than 0.056 %, a gain code at ff. The gain
+trim has since been redrawn one bit a row (design-failure note Uneven gain-trim steps), which
+cut the couplings between neighbouring bits to 1 fF at most.
