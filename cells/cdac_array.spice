@@ -39,20 +39,20 @@ xoffset_n2 top_n offset_n2 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=4 mult=4
 xoffset_n1 top_n offset_n1 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=2 mult=2
 xoffset_n0 top_n offset_n0 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=1 mult=1
 
-* gain trim, 1.5 x 1.5 um units
+* gain trim, 1.5 x 1.5 um units, bits 0 to 3 a little larger for their fixed wiring load
 * 5.45 fF a unit less the 1.7 fF that its switch and track hang on C_T while it is unselected:
 * 0.056 to 0.074 % of C_T a step over the corners, so the two channels together reach ±3.5 %
 xgain_p5 top_p gain_p5 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 m=32 mult=32
 xgain_p4 top_p gain_p4 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 m=16 mult=16
-xgain_p3 top_p gain_p3 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 m=8 mult=8
-xgain_p2 top_p gain_p2 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 m=4 mult=4
-xgain_p1 top_p gain_p1 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 m=2 mult=2
-xgain_p0 top_p gain_p0 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 m=1 mult=1
+xgain_p3 top_p gain_p3 sky130_fd_pr__cap_mim_m3_1 w=1.51 l=1.51 m=8 mult=8
+xgain_p2 top_p gain_p2 sky130_fd_pr__cap_mim_m3_1 w=1.52 l=1.52 m=4 mult=4
+xgain_p1 top_p gain_p1 sky130_fd_pr__cap_mim_m3_1 w=1.55 l=1.55 m=2 mult=2
+xgain_p0 top_p gain_p0 sky130_fd_pr__cap_mim_m3_1 w=1.61 l=1.61 m=1 mult=1
 xgain_n5 top_n gain_n5 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 m=32 mult=32
 xgain_n4 top_n gain_n4 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 m=16 mult=16
-xgain_n3 top_n gain_n3 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 m=8 mult=8
-xgain_n2 top_n gain_n2 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 m=4 mult=4
-xgain_n1 top_n gain_n1 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 m=2 mult=2
-xgain_n0 top_n gain_n0 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 m=1 mult=1
+xgain_n3 top_n gain_n3 sky130_fd_pr__cap_mim_m3_1 w=1.51 l=1.51 m=8 mult=8
+xgain_n2 top_n gain_n2 sky130_fd_pr__cap_mim_m3_1 w=1.52 l=1.52 m=4 mult=4
+xgain_n1 top_n gain_n1 sky130_fd_pr__cap_mim_m3_1 w=1.55 l=1.55 m=2 mult=2
+xgain_n0 top_n gain_n0 sky130_fd_pr__cap_mim_m3_1 w=1.61 l=1.61 m=1 mult=1
 
 .ends cdac_array

@@ -237,9 +237,11 @@ The trim is done once per die at 27 C and 1.8 V. A tester drives a coherent sine
 of cycles in 4096 samples of each channel, and records the codes of both channels with the trim
 pins at offset 0 and gain 32. The procedure averages each channel's codes for its offset,
 correlates the offset-free codes with a stored sine and cosine for means X and Y, and takes the
-amplitude as 2·sqrt(X² + Y²). Channel B keeps its own best codes and channel A is trimmed onto
-B. A second record taken with the chosen codes measures the steps of this die and corrects what
-remains.
+amplitude as 2·sqrt(X² + Y²). For the offset, channel B keeps its own best code and channel A is
+trimmed onto B. For the gain, both channels move, and the pair of codes is the one that moves
+neither channel further than it must, then the fewest codes in all. A second record taken with
+the chosen codes measures the steps of this die and corrects what remains. Both channels share
+one gain step, found from how far A's gain over B's moved between the records.
 
 ::
 
@@ -248,7 +250,7 @@ remains.
 
 A record holds one sample a line, ``channel code``, in time order. The procedure refuses a record
 that is too short, not coherent, clipped or stuck, and a mismatch beyond the combined trim range
-(about ±28 mV of offset and ±3.3 % of gain).
+(about ±28 mV of offset, and ±3.5 % of gain at ff, where a gain code is smallest).
 
 .. list-table::
    :header-rows: 1
@@ -260,10 +262,13 @@ that is too short, not coherent, clipped or stuck, and a mismatch beyond the com
      - 0.44 to 0.50 mV
      - ±63 steps
    * - gain, 6 bits
-     - 0.082 to 0.095 %
+     - 0.038 to 0.126 % a single code, means 0.056 % (ff) to 0.074 % (ss)
      - 0 to 63, 32 nominal
 
-The steps are the model bench's block figures over the three corners.
+The offset steps are the model bench's block figures over the three corners. The gain steps are
+the gain_sweep bench's top-plate capacitances at every gain code at 27 C and 1.8 V (extracted
+array, ``signoff sim`` on commit c13f49f). Every gain bit is 2^k unit capacitors with 2^k unit
+switches, and the largest step is that of code 15 to 16 at every corner.
 
 Power
 -----
@@ -284,7 +289,7 @@ array as Magic extracts it.
 .. figure:: cdac_array.png
    :width: 55 %
 
-   One channel's capacitor array with its offset and gain trim, 166.8 x 165.9 um, made by
+   One channel's capacitor array with its offset and gain trim, 157.2 x 177.6 um, made by
    ``doc/plots.py`` through ``make layout-image``.
 
 Behavioural model

@@ -232,13 +232,10 @@ findings follow. One proposed repair was worked through before it was built and 
      - sndr and interleave_spur rows: SNDR 54.9 to 56.6 dB and the interleave spur -66.5 to -63.0 dBc, against -66 dBc as a stretch row, over every corner at 0 and 85 C (model, CI run on 8f1c296); the model bench prints each noise term and each gain bit's share.
    * - R24
      - serious
-     - The gain trim is not binary: the step at code 31 to 32 is about 0.2 % against 0.087 %
-       elsewhere, because an unselected bit's top leg joins C_T and the legs are not scaled with
-       their capacitors.
-     - Not repaired yet. The model now carries the measured step of every code, so the sndr and
-       interleave_spur figures include it.
-     - gain_residual row (met); the project row on the largest gain-trim step error is not built
-       yet.
+     - Gain-trim steps were not binary, 0.015 to 0.33 % at tt.
+     - Each bit's switch is 2^k unit switches, each bit has its own shielded row, and both
+       channels' gain codes are chosen together.
+     - gain_residual_sweep and gain_residual_inside rows.
    * - R25
      - serious
      - Proposed: every gain capacitor on vcm while tracking, so that the tracking load does not

@@ -33,7 +33,13 @@ COLUMNS = 16
 HALF_GAP = 0.25
 
 # unit sides in um
-SIDE = {"binary": 2.0, "offset": 1.0, "gain": 1.5}
+SIDE = {"binary": 2.0, "offset": 1.0}
+
+# Each gain bit's track lead and port add about 0.62 fF to its load whatever its size (a fit of
+# the gain_sweep capacitances at tt), so the smaller bits' units are drawn larger by that share
+# to keep the steps binary. The MIM spreads by about 22 % between the corners, which leaves
+# about 0.2 fF of it on bit 0
+GAIN_SIDES = {"g0": 1.61, "g1": 1.55, "g2": 1.52, "g3": 1.51, "g4": 1.5, "g5": 1.5}
 
 # bottom-plate tracks on met1 below their row's centre, partly under the row below
 TRACK_OFFSETS = [-1.65, -2.11, -2.57, -3.03, -3.49]
@@ -193,6 +199,7 @@ class Half:
         # the bit's units from column 0, each dropping to the bit's track, which runs out to the
         # bit's port; below the track, a shield from the ring's dummy in column -1
         net = nets[0]
+        side = GAIN_SIDES[net]
         yc = (row + 0.5) * PITCH_Y
         track = yc + TRACK_OFFSETS[0]
         x_end = 0.0
@@ -201,7 +208,7 @@ class Half:
                 continue
             if unit != net:
                 sys.exit(f"gain row {row} holds {unit} after {net}")
-            xc, _, half = self.unit(column, row, SIDE["gain"])
+            xc, _, half = self.unit(column, row, side)
             self.drop(xc, yc, half, track)
             x_end = xc
         self.rect(MET1, GAIN_PORT_X - 0.2, track - TRACK_WIDTH / 2, x_end + 0.2, track + TRACK_WIDTH / 2)

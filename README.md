@@ -94,7 +94,7 @@ outside sign-off. `make plots` draws the datasheet's plots from the last sign-of
 | clk_in | in | 120 MHz; a rising edge samples |
 | reset_n | in | asynchronous assertion, deassertion synchronised in the logic |
 | offset_trim_a[6:0], offset_trim_b[6:0] | in | bit 6 sign (1 = negative), bits 5:0 magnitude, about 0.45 mV a step; static |
-| gain_trim_a[5:0], gain_trim_b[5:0] | in | 32 is nominal, about 0.09 % a step on the drawn array with its switches (0.105 % by the capacitors alone); static |
+| gain_trim_a[5:0], gain_trim_b[5:0] | in | 32 is nominal; a single code's step is 0.038 to 0.126 % of the gain over the corners (means 0.056 % at ff to 0.074 % at ss) on the drawn array with its switches; static |
 | dout[9:0] | out | offset binary, 512 at zero input |
 | dout_valid, dout_channel | out | one clk cycle in six; channel 0 is A |
 
@@ -103,8 +103,10 @@ outside sign-off. `make plots` draws the datasheet's plots from the last sign-of
 The trim procedure is `waitwin.trim` (Python with numpy and scipy). A tester drives a coherent
 sine, an odd number of cycles in 4096 samples a channel, and records the codes. The procedure
 averages each channel's codes for its offset and correlates the offset-free codes with a stored
-sine and cosine for the amplitude 2·sqrt(X² + Y²). Channel B keeps its own best codes and
-channel A is trimmed onto B, the pair chosen together. A second record taken with the new codes
+sine and cosine for the amplitude 2·sqrt(X² + Y²). For the offset, channel B keeps its own best
+code and channel A is trimmed onto B. For the gain, both channels move: the pair of codes that
+moves neither channel further than it must, then the fewest codes in all. A second record taken
+with the new codes gives the die's own gain step, from how far A's gain over B's moved, and
 corrects the remaining error.
 
     python3 -m waitwin.trim record.txt --codes 0 32 0 32
@@ -159,7 +161,11 @@ agreement bench (`benches/agreement.py`) runs the whole converter on a 1.7647 MH
 conversions a channel, and compares at least 16 distinct codes a channel with the model's codes at
 the nominal sampling edges. The skew_trimmed bench (`benches/skew_trimmed.py`) adds the trim
 bench's pre-trim gain mismatch as top-plate MIM, lets the trim procedure choose the gain codes from
-both plates' capacitance and runs the skew deck at those codes. doc/datasheet.rst gives the equations and the block decks.
+both plates' capacitance and runs the skew deck at those codes. The gain_sweep bench
+(`benches/gain_sweep.py`) runs the trim procedure on both channels' top-plate capacitance at
+every gain code for pre-trim gain mismatch from -2 to +2 % in 0.05 % steps, choosing the codes at
+27 C and 1.8 V and reading the residual at the run's temperature and supply. doc/datasheet.rst
+gives the equations and the block decks.
 
 The conversion control has a self-checking testbench (`rtl/waitwin_control_tb.sv`) with a
 comparator model of each channel that decides on a known input through the DAC and trim
@@ -175,7 +181,7 @@ flow's own `make lvs` fails as installed and is not run.
 |---|---|
 | cells/ | one SPICE subcircuit a block; channel.spice and waitwin.spice above the leaves |
 | rtl/ | waitwin_control in SystemVerilog, its d_cosim wrapper and the synthesis to kit cells |
-| benches/ | ngspice decks, the model's block decks and the command benches (trim, model, agreement, logic, flow) |
+| benches/ | ngspice decks, the model's block decks and the command benches (trim, gain_sweep, skew_trimmed, model, agreement, logic, flow) |
 | waitwin/ | trim procedure, behavioural model, block measurements and the measurements that the benches use |
 | tables/ | gm/ID, switch resistance and inverter delay tables, with the script that makes them |
 | signoff/ | sign-off configuration, the locked limits and the open items |
