@@ -41,7 +41,7 @@ xoffset_n0 top_n offset_n0 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=1 mult=1
 
 * gain trim, 1.5 x 1.5 um units, bits 0 to 3 a little larger for their fixed wiring load
 * 5.45 fF a unit less the 1.7 fF that its switch and track hang on C_T while it is unselected:
-* 0.056 to 0.074 % of C_T a step over the corners, so the two channels together reach ±3.5 %
+* 0.057 to 0.075 % of C_T a step over the corners, so the two channels together reach ±3.5 %
 xgain_p5 top_p gain_p5 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 m=32 mult=32
 xgain_p4 top_p gain_p4 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 m=16 mult=16
 xgain_p3 top_p gain_p3 sky130_fd_pr__cap_mim_m3_1 w=1.51 l=1.51 m=8 mult=8

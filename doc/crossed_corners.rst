@@ -57,19 +57,18 @@ the trimmed codes up to 10.2 ps.
      - 1.8 V devices 1.95 V, thick devices 5.0 V, junctions 0.3 V
      - missed at ss_hot_high_supply, 85 C (1.958 V on a 1.8 V device, 2 of 10 runs outside),
        met elsewhere; thick devices at most 3.29 V, junctions at most 0.24 V
-   * - skew at the trimmed gain codes (sampling network)
+   * - skew_trimmed (sampling network, trim codes from the top-plate capacitance)
      - skew_ps, 3 ps
-     - missed: -6.7 and 6.1 ps at ss_hot_high_supply with A at codes 13 and 51, -6.5 and 5.5 ps
-       at ff_passives_high; within -0.9 to 0.6 ps at code 31 everywhere. The shift follows the
-       selected capacitance, as at the signed-off corners
+     - met at every crossed corner with -2, 0 and +2 % of pre-trim gain mismatch: -1.02 to
+       0.53, -0.58 to 0.44, -0.77 to -0.69, -1.51 to 1.16 and -2.81 to -1.86 ps in the order
+       above
    * - comparator_drift (comparator), no mismatch
      - both comparators decide and their offsets bisect
      - 0 at every crossed corner, which shows only that the comparator works there
 
-The skew row at the trimmed codes was run before skew_trimmed became a bench of its own that
-adds the pre-trim gain mismatch as top-plate MIM and takes the codes that trim chooses for it, so
-those figures hold A's codes without the capacitance that they correct. The new bench was not run
-at the crossed corners.
+The skew_trimmed row was run alone on commit 62a6c0c (``signoff sim offline/crossed.toml
+skew_trimmed --samples 0`` at the five corners), after the gain trim was redrawn one bit a row
+with unit switches. The other rows are from commit 69166f7, before that change.
 
 The comparator's drift needs mismatch samples, and the array alone sees only the capacitor
 corner, whose two ends the signed-off corners already reach. The missed figures stand in

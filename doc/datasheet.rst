@@ -262,13 +262,13 @@ that is too short, not coherent, clipped or stuck, and a mismatch beyond the com
      - 0.44 to 0.50 mV
      - ±63 steps
    * - gain, 6 bits
-     - 0.038 to 0.126 % a single code, means 0.056 % (ff) to 0.074 % (ss)
+     - 0.034 to 0.082 % a single code, means 0.057 % (ff) to 0.075 % (ss)
      - 0 to 63, 32 nominal
 
 The offset steps are the model bench's block figures over the three corners. The gain steps are
 the gain_sweep bench's top-plate capacitances at every gain code at 27 C and 1.8 V (extracted
-array, ``signoff sim`` on commit c13f49f). Every gain bit is 2^k unit capacitors with 2^k unit
-switches, and the largest step is that of code 15 to 16 at every corner.
+array, ``signoff sim`` on commit 62a6c0c). Every gain bit is 2^k unit capacitors with 2^k unit
+switches. The smallest step is that of code 47 to 48, where bits 4 and 5 meet, at every corner.
 
 Power
 -----

@@ -38,12 +38,12 @@ Taking the kit MIM's own capacitance from each bit's weight leaves that load (fF
      - 9.47
      - 21.04
    * - Unit legs, one bit a row
-     - 2.58
-     - 4.13
-     - 7.43
-     - 14.01
-     - 27.34
-     - 54.36
+     - 2.52
+     - 4.15
+     - 7.61
+     - 14.52
+     - 28.49
+     - 56.79
 
 The load is the same at ss and ff to within 5 %, while the kit's MIM moves by about 22 % between
 the corners, so a load that does not scale with the bit shifts the bit weights differently at
@@ -74,7 +74,7 @@ The gain trim was redrawn with one bit a row from the column next to the ring, e
 its own units only and ending in the bit's port beside the ring, and a met1 and met2 shield on
 vss under each track (doc/cdac_array.rst). The couplings fell to 0.10, 0.16, 0.28, 0.52 and
 1.00 fF, what remains being plate to plate between neighbouring rows. The load of an unselected
-bit is now 1.70 fF a unit plus about 0.9 fF a bit (second row of the table). The ss steps fell
+bit is now 1.75 fF a unit plus about 0.6 fF a bit (second row of the table). The ss steps fell
 to 0.060 to 0.131 % and no case was over the limit, but at tt and ff the old procedure refused
 its own second record, whose step of 0.056 to 0.067 % lay below its window.
 
@@ -85,12 +85,24 @@ choice applied to the capacitances of the design as it stood (a script on the ga
 tables, not a bench) still left 0.34 % at tt and 0.37 % at ff, so the procedure alone does not
 mend it.
 
-With all three, gain_sweep at every corner at 0 and 85 C and 1.7 and 1.9 V leaves -0.062 to
-0.089 % over the 81 cases, and none over the limit. A single code's step at 27 C and 1.8 V runs
-from 0.051 to 0.124 % at tt (mean 0.066 %), 0.061 to 0.123 % at ss and 0.038 to 0.126 % at ff,
-the largest still at code 15 to 16. The trim bench with +20 mV and -1.5, +1.3 and +1.5 % of
-pre-trim gain mismatch left -0.014 to 0.005 % at tt and -0.059 to 0.038 % at ss, at 0 and 85 C
-(``signoff sim`` of the trim bench on the extracted array).
+With these three, gain_sweep at every corner at 0 and 85 C and 1.7 and 1.9 V left -0.062 to
+0.089 % over the 81 cases, none over the limit, with single-code steps of 0.038 to 0.126 % and
+the largest at code 15 to 16 (commit c13f49f). The 0.62 fF that every bit carries whatever its
+size, from its track lead and port (a fit of those capacitances), left bit 0 at 0.77 of a unit. Bits 0 to 3 are therefore drawn with units of 1.61, 1.55, 1.52 and 1.51 um, which
+take that load up at tt and leave about 0.2 fF of it at ss and ff.
 
-The larger unit legs cost the gain step about a fifth of its size, so the trim reaches about
-±1.8 % on one channel at ff and the procedure needs both channels for ±2 %.
+gain_sweep then leaves -0.064 to 0.044 % over the 81 cases at every corner, temperature and
+supply end (commit 62a6c0c). A single code's step at 27 C and 1.8 V runs from 0.040 to 0.080 %
+at tt (mean 0.066 %), 0.046 to 0.082 % at ss and 0.034 to 0.081 % at ff, the smallest at code
+47 to 48, where the 1 fF between the rows of bits 4 and 5 counts against the step. skew_trimmed
+at the codes that the procedure now chooses reads -2.83 to 2.49 ps at ss, inside 3 ps, where it
+read 4.41 ps before.
+
+The trim bench at +20 mV and -1.5, +1.3 and +1.5 % at 0 C then left -0.022 to 0.004 % at tt,
+-0.115 to 0.041 % at ss and 0.004 to 0.048 % at ff. At ss with positive mismatch the residual
+pass at 1.7 V reads about 0.1 % below the second pass at 27 C and 1.8 V with the same codes, at
+0 C and at 85 C alike, where the capacitances move by 0.05 % at most. The cause is not isolated,
+as at ff, 0 C in the design-failure note Gain residual at ff, 0 C.
+
+The larger unit legs cost the gain step about a fifth of its size, so one channel reaches about
+±1.8 % at ff and the procedure needs both channels for ±2 %.

@@ -94,7 +94,7 @@ outside sign-off. `make plots` draws the datasheet's plots from the last sign-of
 | clk_in | in | 120 MHz; a rising edge samples |
 | reset_n | in | asynchronous assertion, deassertion synchronised in the logic |
 | offset_trim_a[6:0], offset_trim_b[6:0] | in | bit 6 sign (1 = negative), bits 5:0 magnitude, about 0.45 mV a step; static |
-| gain_trim_a[5:0], gain_trim_b[5:0] | in | 32 is nominal; a single code's step is 0.038 to 0.126 % of the gain over the corners (means 0.056 % at ff to 0.074 % at ss) on the drawn array with its switches; static |
+| gain_trim_a[5:0], gain_trim_b[5:0] | in | 32 is nominal; a single code's step is 0.034 to 0.082 % of the gain over the corners (means 0.057 % at ff to 0.075 % at ss) on the drawn array with its switches; static |
 | dout[9:0] | out | offset binary, 512 at zero input |
 | dout_valid, dout_channel | out | one clk cycle in six; channel 0 is A |
 
