@@ -25,18 +25,18 @@ lvcm vcm_wire vcm 0.5n
 
 * differential input through 25 ohm a side
 * each level holds 50 ns around one sample, channel b first at 60.3 ns, channel a at 110.3 ns
-* levels in LSB: a 404.7 -2.40 -417.1, b -409.3 -2.61 393.1
-* The codes at tt are a 912, 509 and 98 or 99, b 106, 509 and 901, so every bit of both channels
+* levels in LSB: a 404.7 -2.40 -413.2, b -409.3 -2.61 393.1
+* The codes at tt are a 916, 509 and 98, b 102, 509 and 905, so every bit of both channels
 * takes both values and the fit's spare point shows any bow between the ends and the middle. A
 * move of offset or gain can undo that, and the measurement then refuses the run.
 vinput_p input_p 0 pwl(
 + 0n 0 5n 0.90000 33.333n 0.90000 35.333n 0.58023 83.333n 0.58023 85.333n 1.21617 133.333n 1.21617
-+ 135.333n 0.89796 183.333n 0.89796 185.333n 0.89813 233.333n 0.89813 235.333n 1.20711 283.333n 1.20711 285.333n 0.57414
-+ 333.333n 0.57414)
++ 135.333n 0.89796 183.333n 0.89796 185.333n 0.89813 233.333n 0.89813 235.333n 1.20711 283.333n 1.20711 285.333n 0.57719
++ 333.333n 0.57719)
 vinput_n input_n 0 pwl(
 + 0n 0 5n 0.90000 33.333n 0.90000 35.333n 1.21977 83.333n 1.21977 85.333n 0.58383 133.333n 0.58383
-+ 135.333n 0.90204 183.333n 0.90204 185.333n 0.90187 233.333n 0.90187 235.333n 0.59289 283.333n 0.59289 285.333n 1.22586
-+ 333.333n 1.22586)
++ 135.333n 0.90204 183.333n 0.90204 185.333n 0.90187 233.333n 0.90187 235.333n 0.59289 283.333n 0.59289 285.333n 1.22281
++ 333.333n 1.22281)
 rinput_p input_p vinp 25
 rinput_n input_n vinn 25
 

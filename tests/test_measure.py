@@ -444,17 +444,17 @@ def power_of_two_apart(levels):
     return np.any(np.abs(spacing / 4 - np.round(spacing / 4)) < 0.01)
 
 
-# each channel's line at each corner from the converter bench with four levels a channel
-# (code at 0 V, codes an LSB), and the codes that the three levels give on it
+# each channel's line at each corner, fitted to the converter bench's three levels a channel (code
+# at 0 V, codes an LSB), and the codes that the three levels give on it
 LINES = {
-    "tt": {0: (511.517, 0.98929), 1: (511.568, 0.99077)},
-    "ss": {0: (511.517, 0.98929), 1: (511.557, 0.98828)},
-    "ff": {0: (511.524, 0.99172), 1: (511.578, 0.99326)},
+    "tt": {0: (511.265, 1.00024), 1: (511.611, 1.00074)},
+    "ss": {0: (511.580, 0.99659), 1: (511.580, 0.99575)},
+    "ff": {0: (511.616, 1.00389), 1: (511.627, 1.00323)},
 }
 CODES = {
-    "tt": {0: [912, 509, 99], 1: [106, 509, 901]},
-    "ss": {0: [912, 509, 99], 1: [107, 509, 900]},
-    "ff": {0: [913, 509, 98], 1: [105, 509, 902]},
+    "tt": {0: [916, 509, 98], 1: [102, 509, 905]},
+    "ss": {0: [915, 509, 100], 1: [104, 509, 903]},
+    "ff": {0: [918, 509, 97], 1: [101, 509, 906]},
 }
 
 
@@ -471,8 +471,8 @@ def test_converter_levels_toggle_every_bit_on_each_corner_line(name, corner):
         assert not power_of_two_apart(mine)
 
 
-def test_a_level_one_lsb_higher_stills_a_bit():
+def test_a_level_one_lsb_lower_stills_a_bit():
     levels = deck_levels("converter.sp")[1::2]
-    levels[0] += 1
+    levels[2] -= 1
     offset, gain = LINES["tt"][0]
-    assert untoggled_bits(np.round(offset + gain * levels).astype(int)) == [0]
+    assert untoggled_bits(np.round(offset + gain * levels).astype(int)) == [1]
