@@ -113,7 +113,7 @@ Specification
 -------------
 
 Every figure comes from one run of the project's CI (``bash .ci/run``, which runs ``signoff run
-signoff/waitwin.toml``) on commit 8f1c296 in a clean clone. The last column says what was simulated: transistors (every analog block as schematic
+signoff/waitwin.toml``) on commit 90114d2 in a clean clone. The last column says what was simulated: transistors (every analog block as schematic
 with estimated wire loads), the capacitor array as Magic extracts it from its layout, the
 behavioural model, the RTL or the OpenROAD flow's routed block. The corners are tt (1.8 V,
 27 C), ss (1.7 V, 0 C, high R and C) and ff (1.9 V, 85 C, low R and C). Rows that give 0 and
@@ -130,32 +130,42 @@ behavioural model, the RTL or the OpenROAD flow's routed block. The corners are 
      - From
    * - Conversion, logic as kit transistors: largest code error after each channel's line fit
      - 1 LSB
-     - 0.18 LSB (three levels a channel)
+     - 0.096 LSB (three levels a channel)
      - tt
      - transistors, extracted array
    * - Conversion, logic in Icarus: the same
      - 1 LSB
-     - 0.18, 0.18, 0.18 LSB (three levels a channel)
+     - 0.096, 0.233, 0.242 LSB (three levels a channel)
      - tt, ss, ff
      - transistors, extracted array
    * - Offset mismatch after trim, pre-trim ±20 mV and ±2 %
      - ±1.56 mV
-     - -0.32 to 0.36 mV
+     - -0.42 to 0.16 mV
      - tt, ss, ff at 0 and 85 C
      - transistors, extracted array
    * - Gain mismatch after trim, the same runs
      - ±0.15 %
-     - -0.111 to 0.100 %
+     - -0.112 to 0.090 %
      - tt, ss, ff at 0 and 85 C
      - transistors, extracted array
+   * - Gain mismatch after trim, +20 mV and -1.5, +1.3 and +1.5 % (project row)
+     - ±0.15 %
+     - -0.115 to 0.053 %
+     - tt, ss, ff
+     - transistors, extracted array
+   * - Gain mismatch after trim, worst of -2 to +2 % in 0.05 % steps, 1.7 and 1.9 V (project row)
+     - ±0.15 %
+     - -0.064 to 0.044 %
+     - tt, ss, ff at 0 and 85 C
+     - top-plate capacitance of every gain code, extracted array
    * - Sampling-instant skew, untrimmed, mean ± 3 sigma of 30 mismatch samples
      - ±10 ps
-     - -3.9 to 3.1, -7.0 to 6.7, -3.5 to 2.5 ps
+     - -3.8 to 2.9, -6.9 to 6.2, -3.7 to 2.8 ps
      - tt, ss, ff
      - transistors, extracted array
    * - Conversion time, all 10 bits and sampling, 1.7 V
      - 100 ns
-     - 82.0 ns at 0 C, 79.5 ns at 85 C
+     - 81.9 ns at 0 C, 79.5 ns at 85 C
      - ss
      - transistors, extracted array
    * - Power at 20 MS/s, reference charge included
@@ -165,7 +175,7 @@ behavioural model, the RTL or the OpenROAD flow's routed block. The corners are 
      - transistors, extracted array
    * - SNDR at 9.9 MHz, -1 dBFS, after trim
      - 54 dB
-     - 54.9 to 56.6 dB
+     - 55.3 to 56.4 dB
      - tt, ss, ff at 0 and 85 C
      - model
    * - Model against transistor codes on a slow sine
@@ -175,7 +185,7 @@ behavioural model, the RTL or the OpenROAD flow's routed block. The corners are 
      - transistors and model
    * - Interleave spur after trim (stretch)
      - -66 dBc
-     - unmet: -63.3 to -63.0 dBc at tt and ff, -66.5 to -66.4 dBc at ss
+     - unmet: -64.2 to -63.1 dBc
      - tt, ss, ff at 0 and 85 C
      - model
    * - Self-checking logic bench, Verilator and Icarus
@@ -200,7 +210,7 @@ behavioural model, the RTL or the OpenROAD flow's routed block. The corners are 
      - OpenROAD flow
    * - Skew after trim of ±2 % pre-trim gain mismatch made as top-plate MIM, no mismatch (project row)
      - ±3 ps
-     - -0.67 to 0.86 ps, unmet: -3.17 to 4.41 ps, -2.56 to -1.86 ps
+     - -0.81 to 0.34, -2.83 to 2.49, -2.59 to -2.30 ps
      - tt, ss, ff
      - transistors, extracted array
    * - Comparator offset drift from 27 C, 3 sigma of 30 samples (project row)
@@ -215,7 +225,7 @@ behavioural model, the RTL or the OpenROAD flow's routed block. The corners are 
      - transistors
    * - DAC bit-step error through the switches (project row)
      - 0.25 LSB
-     - 0.038 to 0.055 LSB
+     - 0.046 to 0.056 LSB
      - tt, ss, ff
      - transistors, extracted array
 
@@ -385,14 +395,15 @@ Caveats
 * The trim is done at 27 C and 1.8 V at the die's own corner, and the residuals are judged over
   supply and temperature at that corner. The crossed corners (doc/crossed_corners.rst) are run
   outside sign-off.
-* The gain trim moves channel A's sampling instant by about 0.2 ps a code, because the selected
-  capacitance slows the sampling network. Trimmed against pre-trim gain mismatch made as
-  top-plate MIM, the skew stays within its 3 ps project bound at tt and ff and misses it at ss
-  (4.41 and -3.17 ps), and the model carries this delay at the trim codes it chooses.
+* The gain trim moves a channel's sampling instant by about 0.17 ps a code at tt and 0.27 ps at
+  ss (model bench, codes 0 and 63), because the selected capacitance slows the sampling network.
+  Trimmed against pre-trim gain mismatch made as top-plate MIM, the skew stays within its 3 ps
+  project bound at every corner (-2.83 to 2.49 ps), and the model carries this delay at the trim
+  codes it chooses.
 * Some budgets of the design's plan are broken while the specification's rows that they serve
   are met: the comparator's input noise is 496 to 634 uV rms against 400 uV (estimate with the
-  reset terms), its drift 0.45 mV against 0.3 mV, the SNDR 54.9 to 56.6 dB against the plan's
-  56 dB, and the gain residual up to 0.111 % against 0.103 % (doc/design_review.rst).
+  reset terms), its drift 0.45 mV against 0.3 mV, the SNDR 55.3 to 56.4 dB against the plan's
+  56 dB, and the gain residual up to 0.115 % against 0.103 % (doc/design_review.rst).
 * The comparator's offset drift misses 0.3 mV at ss, 85 C and ff, 0 C, and the model adds the
   largest measured drift, 0.45 mV, in both signs.
 * The third harmonic of the sampling switch is taken at 9.9 MHz and scaled with frequency, as

@@ -133,10 +133,9 @@ The first cut was reviewed in the same way. Its findings follow.
        (gain_trim_switch to gain_trim_switch_32). On the drawn array the gain capacitors sit
        together beside the ports with their buses next to the array, and the top leg is one
        small nmos, so that an unselected bit's load stays small against its capacitor.
-     - skew_trimmed row, now run as trim leaves the channels (R21): met at tt and ff and missed
-       at ss (4.41 and -3.17 ps in the CI run on commit 8f1c296), so it stays in signoff/pending,
-       as the design-failure notes on the trim plate load and the gain-trim steps record.
-       gain_residual row, met (-0.111 to 0.100 % over the 24 runs of that CI run).
+     - skew_trimmed row, run as trim leaves the channels (R21): met at every corner, -2.83 to
+       2.49 ps, since the gain trim's unit switches and rows of R24 (clean-clone CI run on commit
+       90114d2). gain_residual row, met (-0.112 to 0.090 % over the 24 runs of that CI run).
    * - R16
      - serious
      - The same leg left 3 LSB of tail on the top plate 4.17 ns after the MSB step at ss, 0 C,
@@ -205,7 +204,7 @@ findings follow. One proposed repair was worked through before it was built and 
        +2 % more on A), measures both top plates' capacitance at 27 C and 1.8 V, lets the trim
        procedure's ``first_pass_codes`` and ``second_pass_codes`` choose the gain codes, and runs
        the skew deck at the corner with that MIM and those codes, without mismatch.
-     - skew_trimmed row, every corner: 4.41 and -3.17 ps at ss with -2 and +2 % (codes 52 and 12 against 32), unmet and in signoff/pending; -0.67 to 0.86 ps at tt and -2.56 to -1.86 ps at ff, met (clean-clone CI run on commit 8f1c296).
+     - skew_trimmed row, every corner: -0.81 to 0.34 ps at tt, -2.83 to 2.49 ps at ss and -2.59 to -2.30 ps at ff, met (clean-clone CI run on commit 90114d2).
    * - R22
      - serious
      - The agreement bench handed the model the transistors' track-fall times, and the model
@@ -216,7 +215,7 @@ findings follow. One proposed repair was worked through before it was built and 
        (3/17 of the channel rate) at 0.68 V peak, 17 conversions a channel, and each channel must
        give at least 16 distinct compared codes over at least 768 codes of range, the start-up
        code excluded. A test shows a double-counted 225 ps delay as up to 2 LSB.
-     - model_agreement row, every corner: 1 LSB at tt, ss and ff with 16 compared codes a channel (CI run on 8f1c296). The model half of the bench, run again on the transistor codes of an earlier tt run with the old track-fall instants, read 2 LSB on channel A against 1 LSB at the nominal edges.
+     - model_agreement row, every corner: 1 LSB at tt, ss and ff with 16 compared codes a channel (CI runs on 8f1c296 and 90114d2). The model half of the bench, run again on the transistor codes of an earlier tt run with the old track-fall instants, read 2 LSB on channel A against 1 LSB at the nominal edges.
    * - R23
      - serious
      - The model was optimistic in three terms. Comparator drift entered at the comparator_drift
@@ -229,7 +228,7 @@ findings follow. One proposed repair was worked through before it was built and 
        neighbouring gain capacitors do not add (design-failure note Gain code built from single
        gain bits). The comparator noise adds the first stage's and the latch's reset kT/C, each
        divided by the first stage's gain, as estimates. The breaches are in the table below.
-     - sndr and interleave_spur rows: SNDR 54.9 to 56.6 dB and the interleave spur -66.5 to -63.0 dBc, against -66 dBc as a stretch row, over every corner at 0 and 85 C (model, CI run on 8f1c296); the model bench prints each noise term and each gain bit's share.
+     - sndr and interleave_spur rows: SNDR 55.3 to 56.4 dB and the interleave spur -64.2 to -63.1 dBc, against -66 dBc as a stretch row, over every corner at 0 and 85 C (model, CI run on 90114d2); the model bench prints each noise term and each gain bit's share.
    * - R24
      - serious
      - Gain-trim steps were not binary, 0.015 to 0.33 % at tt.
@@ -262,7 +261,7 @@ findings follow. One proposed repair was worked through before it was built and 
        slots, its first sample a slot earlier, its arm and compare controls through 300 ohm and
        only the kit buffer's own subcircuit loaded, skew_trimmed on its own short bench. The
        agreement bench's 16 codes a channel cost more than these cuts save.
-     - doc/cpu.rst from the closing CI run: 293.1 CPU minutes and 50.7 minutes for the whole run, against 150 and 30, so the budget stays in signoff/pending with its attempts.
+     - doc/cpu.rst from the closing CI run on commit 90114d2: 423.0 CPU minutes and 63.0 minutes for the whole run on a host 1.9 times slower than for the run on 8f1c296 (293.1 and 50.7), against 150 and 30, so the budget stays in signoff/pending with its attempts.
 
 Budgets of the plan that the design breaks are listed below, each with the run that measures it.
 The rows of the specification that they serve are met unless the last column says otherwise.
@@ -285,17 +284,13 @@ The rows of the specification that they serve are met unless the last column say
      - comparator_drift row, unmet
    * - SNDR at 9.9 MHz with quantisation, the rows above and the interleave terms
      - 56 dB
-     - 54.9 to 56.6 dB (the specification's 54 dB is met)
+     - 55.3 to 56.4 dB (the specification's 54 dB is met)
      - sndr row
    * - Gain residual, half step plus drift
      - 0.053 + 0.05 %
-     - up to 0.111 % (ff, 85 C) (the specification's 0.15 % is met)
-     - gain_residual row
-   * - Skew at trimmed codes (project row)
-     - 3 ps
-     - 4.41 and -3.17 ps at ss
-     - skew_trimmed row, unmet at ss
+     - up to 0.115 % (ss, 0 C, +1.5 %) (the specification's 0.15 % is met)
+     - gain_residual_inside row
    * - CPU time of ``.ci/run``, and its longest run
      - 150 CPU minutes, 20 minutes
-     - 293.1 CPU minutes and 50.7 minutes of wall time; longest run 22.3 minutes
+     - 423.0 CPU minutes and 63.0 minutes of wall time; longest run 26.3 minutes
      - doc/cpu.rst

@@ -351,7 +351,7 @@ def estimate_steps(first, second):
             per_code = 100 * (observed - 1) / span
             raise TrimError(
                 f"gain trim moved A's gain over B's by {per_code:+.4f} % a code of A against B over "
-                f"{span:+d} codes, outside {100 * low} to {100 * high} %; check the trim polarity "
+                f"{span:+d} codes, outside {100 * low:g} to {100 * high:g} %; check the trim polarity "
                 "and bit order")
         gain_step = found
 

@@ -21,41 +21,44 @@ through matched hand-drawn drivers, so routed logic never times a sample.
 
 ## Results
 
-Figures come from `bash .ci/run` (`signoff run signoff/waitwin.toml`) on commit 8f1c296 in a clean
+Figures come from `bash .ci/run` (`signoff run signoff/waitwin.toml`) on commit 90114d2 in a clean
 clone, on transistors with the capacitor array extracted from its layout and every other block as
 schematic with estimated wire loads, unless a row says model, RTL or flow. The run ended SIGNOFF
 OPEN for waitwin and SIGNOFF PASS for the array's own configuration.
 
 | Row | Limit | Result | Where |
 |---|---|---|---|
-| conversion_typical: largest code error after each channel's line fit, logic as kit transistors, three levels a channel | 1 LSB | 0.18 LSB | converter_gates, tt |
-| conversion_corners: the same, logic in Icarus through d_cosim | 1 LSB | 0.18, 0.18, 0.18 LSB | converter, tt, ss, ff |
+| conversion_typical: largest code error after each channel's line fit, logic as kit transistors, three levels a channel | 1 LSB | 0.096 LSB | converter_gates, tt |
+| conversion_corners: the same, logic in Icarus through d_cosim | 1 LSB | 0.096, 0.233, 0.242 LSB | converter, tt, ss, ff |
 | power at 20 MS/s, reference charge included | 1.2 mW | 0.77 mW | converter_gates, tt |
-| offset residual after trim, pre-trim ±20 mV and ±2 %, 0 and 85 C | ±1.56 mV | -0.28 to 0.17, -0.20 to 0.36, -0.32 to 0.27 mV | trim, tt, ss, ff |
-| gain residual after trim, the same runs | ±0.15 % | 0.010 to 0.050, -0.107 to 0.078, -0.111 to 0.100 % | trim, tt, ss, ff |
-| trim_mismatch: the same after trim with 5 mismatch samples, +20 mV and +2 %, 0 C | ±1.56 mV, ±0.15 % | -0.30 to 0.03 mV, 0.063 to 0.096 % | trim, tt |
-| sampling-instant skew, mean ± 3 sigma of 30 mismatch samples | ±10 ps | -3.9 to 3.1, -7.0 to 6.7, -3.5 to 2.5 ps | skew, tt, ss, ff |
-| skew_trimmed: skew after trim of -2, 0 and +2 % of pre-trim gain mismatch made as top-plate MIM, codes chosen by the trim procedure, no mismatch | ±3 ps | 0.86, -0.24, -0.67 ps at tt, -1.93, -1.86, -2.56 ps at ff; unmet at ss: 4.41, -0.08, -3.17 ps | skew_trimmed, tt, ss, ff |
-| conversion time, all 10 bits and sampling | 100 ns | 82.0 ns at 0 C, 79.5 ns at 85 C | conversion_time, ss, 1.7 V |
-| dac_steps: largest DAC bit-step error of a channel through its switches | 0.25 LSB | 0.051, 0.038, 0.055 LSB | dac_steps, tt, ss, ff |
-| SNDR at 9.9 MHz, -1 dBFS, after trim, model | 54 dB | 55.3 to 56.0, 55.9 to 56.6, 54.9 to 55.4 dB at tt, ss, ff | model, every corner at 0 and 85 C |
+| offset residual after trim, pre-trim ±20 mV and ±2 %, 0 and 85 C | ±1.56 mV | -0.42 to 0.16, -0.18 to 0.15, -0.17 to 0.16 mV | trim, tt, ss, ff |
+| gain residual after trim, the same runs | ±0.15 % | -0.021 to 0.021, -0.112 to 0.090, -0.042 to 0.056 % | trim, tt, ss, ff |
+| gain_residual_inside: the same at +20 mV and -1.5, +1.3 and +1.5 %, the corner's temperature | ±0.15 % | -0.020 to 0.001, -0.115 to 0.041, -0.001 to 0.053 % | trim, tt, ss, ff |
+| gain_residual_sweep: the trim procedure on the top-plate capacitance of every gain code, pre-trim gain mismatch -2 to +2 % in 0.05 % steps, worst of 81 cases, 0 and 85 C, 1.7 and 1.9 V | ±0.15 % | 0.037 to 0.044, -0.052 to 0.044, -0.064 to -0.050 % | gain_sweep, tt, ss, ff |
+| trim_mismatch: the same after trim with 5 mismatch samples, +20 mV and +2 %, 0 C | ±1.56 mV, ±0.15 % | -0.20 to 0.10 mV, -0.022 to 0.018 % | trim, tt |
+| sampling-instant skew, mean ± 3 sigma of 30 mismatch samples | ±10 ps | -3.8 to 2.9, -6.9 to 6.2, -3.7 to 2.8 ps | skew, tt, ss, ff |
+| skew_trimmed: skew after trim of -2, 0 and +2 % of pre-trim gain mismatch made as top-plate MIM, codes chosen by the trim procedure, no mismatch | ±3 ps | 0.34, -0.24, -0.81 ps at tt, 2.49, -0.15, -2.83 ps at ss, -2.30, -2.49, -2.59 ps at ff | skew_trimmed, tt, ss, ff |
+| conversion time, all 10 bits and sampling | 100 ns | 81.9 ns at 0 C, 79.5 ns at 85 C | conversion_time, ss, 1.7 V |
+| dac_steps: largest DAC bit-step error of a channel through its switches | 0.25 LSB | 0.046, 0.056, 0.056 LSB | dac_steps, tt, ss, ff |
+| SNDR at 9.9 MHz, -1 dBFS, after trim, model | 54 dB | 55.4 to 56.1, 55.7 to 56.4, 55.3 to 56.0 dB at tt, ss, ff | model, every corner at 0 and 85 C |
 | model_agreement: model against transistor codes on a 1.7647 MHz sine, 16 codes a channel, trim codes at the ends | 2 LSB | 1, 1, 1 LSB | agreement, tt, ss, ff |
-| interleave spur after trim, model (stretch) | -66 dBc | unmet: -63.3 to -63.0 dBc at tt and ff, -66.5 to -66.4 dBc at ss | model |
+| interleave spur after trim, model (stretch) | -66 dBc | unmet: -63.6 to -63.1, -64.2 to -64.1, -63.8 to -63.5 dBc at tt, ss, ff | model |
 | logic_verilator and logic_icarus: self-checking bench failures | 0 | 0 and 0 | logic, RTL |
 | logic_reset: unknown outputs after reset, Icarus | 0 | 0 | logic, RTL |
 | flow_routing: violations after detailed routing | 0 | 0 | flow |
 | flow_slow_slack and flow_fast_slack, 5 % derates | 0 ns | +0.218 ns at ss_100C_1v60, +0.148 ns at ff_n40C_1v95 | flow |
-| bootstrap switch stress: gate, source and drain of any 1.8 V device, inputs 0.3 to 1.5 V | 1.95 V | 1.836 to 1.842, 1.828 to 1.841, 1.933 to 1.935 V at tt, ss, ff | device_stress, every corner at 0 and 85 C |
+| bootstrap switch stress: gate, source and drain of any 1.8 V device, inputs 0.3 to 1.5 V | 1.95 V | 1.836 to 1.842, 1.828 to 1.842, 1.933 to 1.935 V at tt, ss, ff | device_stress, every corner at 0 and 85 C |
 | bootstrap switch stress: the same for the thick-oxide devices | 5.0 V | 3.16 to 3.17, 3.10, 3.23 V | the same runs |
-| bootstrap switch stress: largest junction forward bias | 0.3 V | 0.142 to 0.148, 0.218 to 0.226, 0.159 to 0.168 V | the same runs |
+| bootstrap switch stress: largest junction forward bias | 0.3 V | 0.142 to 0.148, 0.218 to 0.226, 0.159 to 0.169 V | the same runs |
 | comparator offset drift between two comparators from 27 C and 1.8 V to the corner at 0 and 85 C, 3 sigma of 30 samples | ±0.3 mV | -0.20 to 0.25 mV at tt, -0.05 to 0.06 mV at ss, 0 C, -0.22 to 0.25 mV at ff, 85 C; unmet at ss, 85 C (-0.39 to 0.45 mV) and ff, 0 C (-0.31 to 0.27 mV) | comparator_drift |
 | capacitor array alone: largest bit-weight error, extracted | 0.25 LSB | 0.038 to 0.056 LSB | cdac_bit_weights, signoff/cdac_array.toml |
 
-The planted faults were caught in the same run: dac_bit2_weight by the dac_steps row (4.0 LSB),
-bootstrap_follower_ground by the sndr row (16.6 to 23.1 dB), and logic_offset_trim_late by the
-logic_icarus row. The run took 293.1 CPU minutes and 50.7 minutes on 8 cores, over the budget of
-150 and 30 (doc/cpu.rst). cdac_swapped_units is caught by the array's LVS in its own configuration. Every unmet or unbuilt item stands in signoff/pending
-with its reason.
+The planted faults were caught in the same run: dac_bit2_weight by the dac_steps row (4.1 LSB),
+bootstrap_follower_ground by the sndr row (16.5 to 23.1 dB), and logic_offset_trim_late by the
+logic_icarus row. cdac_swapped_units is caught by the array's LVS in its own configuration. The
+run took 423.0 CPU minutes and 63.0 minutes on 8 cores, on a host that ran the same deck 1.9
+times slower than in the previous closing run, over the budget of 150 and 30 (doc/cpu.rst). Every
+unmet or unbuilt item stands in signoff/pending with its reason.
 
 ## Set-up and use
 
