@@ -1,15 +1,3 @@
-"""The trim procedure on the top-plate capacitance of every gain code, for pre-trim gain mismatch
-from -2 to +2 % in 0.05 % steps.
-
-Both channels' top-plate capacitance in hold (benches/skew_trimmed_gain.sp) is taken at every gain
-code at 27 C and 1.8 V, where the procedure trims, and at the run's temperature and supply. Channel
-A carries the trim bench's added MIM (a base on both channels and the pre-trim mismatch more on A).
-The MIM is a linear capacitor in the kit, so its capacitance at any side comes from two probe MIMs
-in the same runs. The procedure's first_pass_codes and second_pass_codes choose the codes from the
-capacitances at 27 C and 1.8 V, and the residual is A's capacitance over B's at the chosen codes at
-the run's condition, less one.
-"""
-
 import importlib.util
 import os
 import resource
@@ -24,8 +12,8 @@ sys.path.insert(0, str(ROOT))
 from waitwin import characterise, command  # noqa: E402
 from waitwin.blocks import BlockError  # noqa: E402
 from waitwin.ngspice import SimulationError  # noqa: E402
-from waitwin.trim import (GAIN_MAX, TrimCodes, TrimError, TrimPass, first_pass_codes,  # noqa: E402
-                          second_pass_codes)
+from waitwin.trim import (GAIN_MAX, GAIN_NOMINAL, TrimCodes, TrimError, TrimPass,  # noqa: E402
+                          first_pass_codes, second_pass_codes)
 
 GAIN_DECK = ROOT / "benches" / "skew_trimmed_gain.sp"
 TRIM_TEMP = 27.0
@@ -51,21 +39,29 @@ def probe_lines():
     return lines
 
 
+def gain_commands(codes, vdd):
+    return [f"alter vgain_{channel}_{bit} dc={vdd * ((value >> bit) & 1)}"
+            for channel, value in zip("ab", codes) for bit in range(6)]
+
+
 def table(session, temp, vdd):
     """C_T of one channel at every gain code, without added MIM, and the added MIM's capacitance at
     each probe side (F)."""
     capacitances = np.empty(GAIN_MAX + 1)
     probes = []
     # A takes codes 0 to 31 and B codes 63 to 32 in the same runs: without mismatch the two
-    # channels are one circuit, which the run at codes 32 and 32 checks
+    # channels are one circuit, which a last run with both at code 32 checks
     for code in range(GAIN_MAX // 2 + 1):
         codes = (code, GAIN_MAX - code)
-        commands = [f"alter vgain_{channel}_{bit} dc={vdd * ((value >> bit) & 1)}"
-                    for channel, value in zip("ab", codes) for bit in range(6)]
-        characterise.run_again(session, f"gain codes {codes}", temp, commands)
+        characterise.run_again(session, f"gain codes {codes}", temp, gain_commands(codes, vdd))
         capacitances[code] = characterise.ac_capacitance(session, "top_p_a")
         capacitances[GAIN_MAX - code] = characterise.ac_capacitance(session, "top_p_b")
         probes.append([characterise.ac_capacitance(session, f"mim_probe_{index}") for index in range(len(PROBE_PCT))])
+    characterise.run_again(session, "gain codes (32, 32)", temp, gain_commands((GAIN_NOMINAL, GAIN_NOMINAL), vdd))
+    plates = [characterise.ac_capacitance(session, f"top_p_{channel}") for channel in "ab"]
+    if abs(plates[0] / plates[1] - 1) > 1e-6:
+        raise characterise.CharacteriseError(f"channels A and B differ at gain code 32: {plates[0]:.6e} and "
+                                             f"{plates[1]:.6e} F")
     probes = np.array(probes)
     if np.ptp(probes, axis=0).max() > 1e-6 * probes.max():
         raise characterise.CharacteriseError("the probe MIMs' capacitance moved with the gain codes")

@@ -1,13 +1,13 @@
 * gain_trim_switch: static, bottom to vcm when selected, else held at its own top plate
 
-* Every gain bit is 2^k copies of bit 0's unit, a 5.45 fF capacitor with its own unit switch, so a
+* Every gain bit is 2^k copies of bit 0's unit, a capacitor of about 5.5 fF with its own switch, so a
 * bit's switch is 2^k unit switches side by side: each leg 2^k times the unit's width, with junction
 * area and perimeter 2^k times the unit's. An unselected bit's switch hangs on C_T (the top leg's
 * channel and both legs' junctions on the bottom node, about 1.2 fF a unit), and that load leaves
 * C_T when the bit is selected. Scaled with the bit it takes the same share of every bit's step,
 * so the code steps stay binary at every corner, where the kit's MIM spreads by about 22 % and the
-* junctions do not (legs of one fixed size made bit 0's step 55 % of a unit and bits 4 and 5's
-* 88 %, design-failure note Uneven gain-trim steps).
+* junctions do not (legs of one fixed size left bit 0's step at 49 % of its capacitor and bits 4
+* and 5's at 88 %, design-failure note Uneven gain-trim steps).
 * gain_trim_switch is bit 0, gain_trim_switch_2 to gain_trim_switch_32 the others, each written out
 * for the same reason as dac_switch.
 
@@ -17,7 +17,7 @@ xinv_n select_b select vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.1218 a
 xinv_p select_b select vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * vcm leg, lvt transmission gate at the 0.42 um lvt minimum and a 0.52 um pmos: 20 and 24.5 kohm um
-* at ss, 1.7 V, 0 C (ron_switch.csv, gate on the rail), so about 22 kohm on 5.45 fF, 0.12 ns, as fast
+* at ss, 1.7 V, 0 C (ron_switch.csv, gate on the rail), so about 24 kohm on 5.45 fF, 0.13 ns, as fast
 * as the DAC's own bits. A bit of 2^k units has 2^k times the width on 2^k times the capacitor.
 xcm_n bottom select vcm vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xcm_p bottom select_b vcm vdd sky130_fd_pr__pfet_01v8_lvt l=0.35 w=0.52 ad=0.1508 as=0.1508 pd=1.62 ps=1.62

@@ -38,9 +38,9 @@ columns share one met4 strip.
      - 63, with one shorted dummy
      - 2.65 fF
    * - gain trim, bits 5 to 0
-     - 1.5 x 1.5 um
+     - 1.5 x 1.5 um, bits 3 to 0 1.51, 1.52, 1.55 and 1.61 um square
      - 63
-     - 5.45 fF
+     - 5.45 fF (bits 5 and 4) to 6.20 fF (bit 0)
    * - ring
      - 2 x 2 um
      - 122, shorted
@@ -113,8 +113,10 @@ column -1, keeps the track away from the row below. An unselected gain plate is 
 plate, so any load of its wiring joins C_T and leaves it when the bit is selected. The kit's MIM
 spreads by about 22 % between the corners and the wiring does not, so only a load that scales
 with the bit keeps the steps binary at every corner (design-failure notes Gain-trim steps on the
-drawn array and Uneven gain-trim steps). Bits 4 and 5 still see about 1 fF between their
-neighbouring rows, and the smaller pairs 0.1 to 0.5 fF (extraction).
+drawn array and Uneven gain-trim steps). Each bit's lead and port add about 0.62 fF whatever its
+size, so the units of bits 3 to 0 are drawn slightly larger to take that load up at tt. Bits 4
+and 5 still see about 1 fF between their neighbouring rows, and the smaller pairs 0.1 to 0.5 fF
+(extraction).
 
 The script counts the units of every net and computes every centroid before it writes the GDS,
 and stops if a count differs from the schematic or a centroid of binary or offset bits 1 to 8
