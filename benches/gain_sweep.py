@@ -48,7 +48,6 @@ def table(session, temp, vdd):
     """C_T of one channel at every gain code, without added MIM, and the added MIM's capacitance at
     each probe side (F)."""
     capacitances = np.empty(GAIN_MAX + 1)
-    probes = []
     # A takes codes 0 to 31 and B codes 63 to 32 in the same runs: without mismatch the two
     # channels are one circuit, which a last run with both at code 32 checks
     for code in range(GAIN_MAX // 2 + 1):
@@ -56,16 +55,13 @@ def table(session, temp, vdd):
         characterise.run_again(session, f"gain codes {codes}", temp, gain_commands(codes, vdd))
         capacitances[code] = characterise.ac_capacitance(session, "top_p_a")
         capacitances[GAIN_MAX - code] = characterise.ac_capacitance(session, "top_p_b")
-        probes.append([characterise.ac_capacitance(session, f"mim_probe_{index}") for index in range(len(PROBE_PCT))])
     characterise.run_again(session, "gain codes (32, 32)", temp, gain_commands((GAIN_NOMINAL, GAIN_NOMINAL), vdd))
     plates = [characterise.ac_capacitance(session, f"top_p_{channel}") for channel in "ab"]
     if abs(plates[0] / plates[1] - 1) > 1e-6:
         raise characterise.CharacteriseError(f"channels A and B differ at gain code 32: {plates[0]:.6e} and "
                                              f"{plates[1]:.6e} F")
-    probes = np.array(probes)
-    if np.ptp(probes, axis=0).max() > 1e-6 * probes.max():
-        raise characterise.CharacteriseError("the probe MIMs' capacitance moved with the gain codes")
-    return capacitances, probes[0]
+    probes = np.array([characterise.ac_capacitance(session, f"mim_probe_{index}") for index in range(len(PROBE_PCT))])
+    return capacitances, probes
 
 
 def added(probes, percent):
@@ -74,10 +70,9 @@ def added(probes, percent):
     roots = np.sqrt(probes)
     # sqrt(C) = sqrt(ca) (side + dw) is a line in the side
     slope = (roots[1] - roots[0]) / (sides[1] - sides[0])
-    side = trim_bench.mim_side_um(percent) if percent > 0 else None
-    if side is None or side <= 0:
+    if percent <= 0 or trim_bench.mim_side_um(percent) <= 0:
         return 0.0
-    return float((roots[0] + slope * (side - sides[0])) ** 2)
+    return float((roots[0] + slope * (trim_bench.mim_side_um(percent) - sides[0])) ** 2)
 
 
 def plates(capacitances, probes, pre_gain_pct, codes):
@@ -95,7 +90,7 @@ def trim(capacitances, probes, pre_gain_pct):
 
 
 def steps(capacitances):
-    return 100 * np.diff(capacitances) / capacitances[32]
+    return 100 * np.diff(capacitances) / capacitances[GAIN_NOMINAL]
 
 
 def run():

@@ -261,7 +261,7 @@ findings follow. One proposed repair was worked through before it was built and 
        slots, its first sample a slot earlier, its arm and compare controls through 300 ohm and
        only the kit buffer's own subcircuit loaded, skew_trimmed on its own short bench. The
        agreement bench's 16 codes a channel cost more than these cuts save.
-     - doc/cpu.rst from the closing CI run on commit 90114d2: 423.0 CPU minutes and 63.0 minutes for the whole run on a host 1.9 times slower than for the run on 8f1c296 (293.1 and 50.7), against 150 and 30, so the budget stays in signoff/pending with its attempts.
+     - doc/cpu.rst from the closing CI run on commit 64cd09e: 384.8 CPU minutes and 56.6 minutes for the whole run on a host 1.9 times slower than for the run on 8f1c296 (293.1 and 50.7), against 150 and 30, so the budget stays in signoff/pending with its attempts.
 
 Budgets of the plan that the design breaks are listed below, each with the run that measures it.
 The rows of the specification that they serve are met unless the last column says otherwise.
@@ -292,5 +292,5 @@ The rows of the specification that they serve are met unless the last column say
      - gain_residual_inside row
    * - CPU time of ``.ci/run``, and its longest run
      - 150 CPU minutes, 20 minutes
-     - 423.0 CPU minutes and 63.0 minutes of wall time; longest run 26.3 minutes
+     - 384.8 CPU minutes and 56.6 minutes of wall time; longest run 24.3 minutes
      - doc/cpu.rst

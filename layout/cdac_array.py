@@ -48,7 +48,6 @@ TRACK_WIDTH = 0.32
 # bus order from the array outwards. The gain bits have no bus: each gain row's track ends in its
 # port beside the array, where that bit's switch sits
 NETS = ["b8", "b7", "b6", "b5", "b4", "b3", "b2", "b1", "b0", "dummy", "o5", "o4", "o3", "o2", "o1", "o0"]
-GAIN_NETS = ["g5", "g4", "g3", "g2", "g1", "g0"]
 BUS_START = -4.25
 # each gain bit's port beside the ring, between it and the first bus, and the shield under each
 # gain track, which a tab of the ring's dummy in column -1 ties to the substrate net
@@ -249,24 +248,18 @@ class Half:
         gain_ports = {}
         for row, (kind, nets) in sorted(rows.items()):
             yc = (row + 0.5) * PITCH_Y
+
+            # top-plate strip along the row
+            self.rect(MET4, 0.5 * PITCH_X - 0.4, yc - 0.4, (COLUMNS - 0.5) * PITCH_X + 0.4, yc + 0.4)
+
             if kind == "gain":
                 net, y = self.gain_row(row, nets)
                 gain_ports.setdefault(net, []).append(y)
-                self.rect(MET4, 0.5 * PITCH_X - 0.4, yc - 0.4, (COLUMNS - 0.5) * PITCH_X + 0.4, yc + 0.4)
                 continue
             present = [net for net in NETS if net in nets]
             if len(present) > len(TRACK_OFFSETS):
                 sys.exit(f"row {row} needs {len(present)} tracks")
-            offsets = TRACK_OFFSETS
-            if kind == "gain" and 1 < len(present) < len(TRACK_OFFSETS):
-                # fewer tracks spread over the band: an unselected gain plate's coupling to a
-                # selected neighbour's track joins C_T. The smallest bits take the tracks
-                # furthest from the row below (the dummy ring), whose load would cost them a
-                # large share of their step
-                present = present[::-1]
-                step = (TRACK_OFFSETS[0] - TRACK_OFFSETS[-1]) / (len(present) - 1)
-                offsets = [round(TRACK_OFFSETS[0] - index * step, 2) for index in range(len(present))]
-            tracks = {net: yc + offsets[index] for index, net in enumerate(present)}
+            tracks = {net: yc + TRACK_OFFSETS[index] for index, net in enumerate(present)}
             reach = {}
             for column, net in enumerate(nets):
                 xc, yc, half = self.unit(column, row, SIDE[kind])
@@ -284,9 +277,6 @@ class Half:
                 self.rect(MET1, bus - 0.2, y - TRACK_WIDTH / 2, x_end + 0.2, y + TRACK_WIDTH / 2)
                 self.via(VIA1, bus, y)
                 bus_top[net] = max(bus_top.get(net, y), y)
-
-            # top-plate strip along the row
-            self.rect(MET4, 0.5 * PITCH_X - 0.4, yc - 0.4, (COLUMNS - 0.5) * PITCH_X + 0.4, yc + 0.4)
 
         # top-plate spines between columns
         bottom = (first_row + 0.5) * PITCH_Y - 0.4

@@ -56,8 +56,9 @@ OPEN for waitwin and SIGNOFF PASS for the array's own configuration.
 The planted faults were caught in the same run: dac_bit2_weight by the dac_steps row (4.1 LSB),
 bootstrap_follower_ground by the sndr row (16.5 to 23.1 dB), and logic_offset_trim_late by the
 logic_icarus row. cdac_swapped_units is caught by the array's LVS in its own configuration. The
-run took 423.0 CPU minutes and 63.0 minutes on 8 cores, on a host that ran the same deck 1.9
-times slower than in the previous closing run, over the budget of 150 and 30 (doc/cpu.rst). Every
+run took 423.0 CPU minutes and 63.0 minutes on 8 cores, and the same run on commit 64cd09e,
+with the same figures, 384.8 and 56.6, on a host that ran the same deck 1.9 times slower than in
+the previous closing run, over the budget of 150 and 30 (doc/cpu.rst). Every
 unmet or unbuilt item stands in signoff/pending with its reason.
 
 ## Set-up and use
